@@ -1,0 +1,59 @@
+# closed_loop: the whole converter at one load from a start near steady state
+source [file join [file dirname [info script]] converter.tcl]
+source [file join [file dirname [info script]] start_point.tcl]
+
+set settings [converter::settings]
+set vdd [dict get $settings vdd]
+set iload [dict get $settings iload]
+set target [dict get $settings target]
+set range_level [expr {$target > 0.675}]
+
+lassign [start_point::find $settings $iload $target] code vctrl
+puts [format "start_code = %d" $code]
+puts [format "start_vctrl_v = %.4f" $vctrl]
+
+# light load runs five output time constants, judged over the last two
+set output_resistance [expr {($vdd / 2.0 - $target) / $iload}]
+set time_constant [expr {$output_resistance * 2e-9}]
+if {5 * $time_constant > 3e-6} {
+    set stop [expr {5 * $time_constant}]
+    set start [expr {3 * $time_constant}]
+} else {
+    set stop 3e-6
+    set start 1.5e-6
+}
+
+set body [converter::bench $settings $code $range_level]
+append body "
+Iload vout 0 $iload
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.save v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
+.tran 0.1n $stop
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata closed_loop.txt v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
+.endc
+"
+converter::simulate $settings closed_loop $body
+
+set table [measure::read_table [file join [dict get $settings dir] closed_loop.txt]]
+set times [measure::column $table time]
+set vout [measure::column $table v(vout)]
+
+set mean [measure::mean $times $vout $start $stop]
+puts [format "vout_error_mv = %.3f" [expr {1000 * ($mean - $target)}]]
+puts [format "ripple_mv = %.3f" [expr {1000 * [measure::ripple $times $vout $start $stop]}]]
+puts [format "window_margin_mv = %.3f" [expr {1000 * [measure::window_margin $times $vout [expr {$target - 0.035}] [expr {$target + 0.035}] $start $stop]}]]
+
+# powers drawn from the supply, the reference and the clock input
+set supply_power [expr {-$vdd * [measure::mean $times [measure::column $table i(vsupply)] $start $stop]}]
+set reference_power [expr {-[dict get $settings vref] * [measure::mean $times [measure::column $table i(vreference)] $start $stop]}]
+set clock_power {}
+foreach volts [measure::column $table v(clock_bar)] amps [measure::column $table i(vclock)] { lappend clock_power [expr {-$volts * $amps}] }
+set clock_power [measure::mean $times $clock_power $start $stop]
+set load_power [expr {$mean * $iload}]
+puts [format "efficiency_pct = %.3f" [measure::efficiency $load_power [list $supply_power $reference_power [expr {max($clock_power, 0.0)}]]]]
+puts [format "iin_ua = %.3f" [expr {1e6 * $supply_power / $vdd}]]

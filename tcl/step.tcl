@@ -1,0 +1,66 @@
+# step: 20 uA to 2 mA and back with 10 ns edges, then a second 2 mA step inside a halt
+source [file join [file dirname [info script]] converter.tcl]
+source [file join [file dirname [info script]] start_point.tcl]
+
+set settings [converter::settings]
+set vdd [dict get $settings vdd]
+set target [dict get $settings target]
+set range_level [expr {$target > 0.675}]
+set light 20e-6
+set heavy 2e-3
+set edge 10e-9
+
+lassign [start_point::find $settings $light $target] code vctrl
+puts [format "start_code = %d" $code]
+
+# a halt at light load lasts 35 mV x 2 nF / 20 uA, about 3.5 us, so the second step lands
+# in the third halt after the step back, 1.5 us into it
+set step_up 0.3e-6
+set step_down [expr {$step_up + 2.0e-6}]
+set halt_step [expr {$step_down + 8.9e-6}]
+set stop [expr {$halt_step + 1.5e-6}]
+
+set load "pwl(0 $light $step_up $light [expr {$step_up + $edge}] $heavy $step_down $heavy [expr {$step_down + $edge}] $light)"
+set second "pwl(0 0 $halt_step 0 [expr {$halt_step + $edge}] [expr {$heavy - $light}])"
+
+set body [converter::bench $settings $code $range_level]
+append body "
+Iload vout 0 $load
+Ihalt_step vout 0 $second
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.save v(vout) v(xdut.halt)
+.tran 0.1n $stop
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata step.txt v(vout) v(xdut.halt)
+.endc
+"
+converter::simulate $settings step $body
+
+set table [measure::read_table [file join [dict get $settings dir] step.txt]]
+set times [measure::column $table time]
+set vout [measure::column $table v(vout)]
+set halt [measure::column $table v(xdut.halt)]
+
+# the step and back, through the restarts that follow
+set excursion [measure::excursion $times $vout $target $step_up $halt_step]
+puts [format "excursion_mv = %.3f" [expr {1000 * abs($excursion)}]]
+
+# restarts after the step back, and the halt that the second step must land in
+set restarts 0
+set level [expr {$vdd / 2}]
+set previous {}
+foreach time $times value $halt {
+    if {$time > $step_down && $time < $halt_step && $previous ne "" && $previous > $level && $value <= $level} { incr restarts }
+    set previous $value
+}
+puts "restarts_after_step_back = $restarts"
+if {$restarts < 2} { error "only $restarts restarts after the step back before the second step" }
+lassign [measure::window $times $halt $halt_step [expr {$halt_step + $edge}]] ignored halt_at_step
+if {[lindex $halt_at_step 0] < $level} { error "the second step did not land inside a halt" }
+
+set excursion [measure::excursion $times $vout $target $halt_step $stop]
+puts [format "halt_step_excursion_mv = %.3f" [expr {1000 * abs($excursion)}]]
