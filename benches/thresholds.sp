@@ -34,18 +34,13 @@ cunder under 0 5f
 
 .tran 20n {3u+2*ttop}
 .save v(vout) v(over) v(under)
-.csparam half={vdd/2}
-.csparam vtopn={target+35m}
-.csparam vbotn={target-35m}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 run
-meas tran vtrip_top find v(vout) when v(over)=$&half rise=1
-meas tran vtrip_bot find v(vout) when v(under)=$&half rise=1
-let top_error_mv = (vtrip_top - vtopn)*1e3
-let bottom_error_mv = (vtrip_bot - vbotn)*1e3
-echo "top_error_mv = $&top_error_mv"
-echo "bottom_error_mv = $&bottom_error_mv"
+wrdata thresholds.txt v(vout) v(over) v(under)
 .endc
 .end

@@ -15,16 +15,24 @@ XEN2 EX1 SETB EX2 GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 XEN3 EX2 RSTB GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * tail and input pair
-* the narrow tail limits the current so the pair stays near threshold
-XTAIL TAIL TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINP DP INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XINN DN INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* the lvt pair matches at about 16 mV um in this bias, well above the nominal 10.9, so each
+* device needs 144 um2 for an offset sigma near 2 mV. pfet_01v8 does not decide at 0.75 V from 1.62 V.
+XTAIL TAIL TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XINP DP INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XINN DN INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * regenerative pair
-XLPP OUTP OUTN DP VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPN OUTN OUTP DN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPP OUTP OUTN DP VIN sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLPN OUTN OUTP DN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLNP OUTP OUTN GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNN OUTN OUTP GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* losing side drained
+* once a side has decided, the losing drain is pulled low, so the floating tail and both pair
+* devices fall to cutoff. Otherwise the pair ends the evaluation fully inverted at zero drain
+* current, and its channel charge is kicked onto the inputs.
+XDRP DP OUTN GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDRN DN OUTP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset to ground while clk is low
 XRDP DP CLKB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -33,7 +41,8 @@ XROP OUTP CLKB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XRON OUTN CLKB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverters, idle high
-* the decided side rests about 0.5 V below VIN once the tail is off, so the pull-ups are hvt to keep them shut
+* the decided side sags with the drained tail, to about 1 V below VIN at the end of a fast-corner
+* evaluation, so the pull-ups are hvt to keep them shut
 XIPN SETB OUTN GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XIPP SETB OUTN VIN VIN sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XINN2 RSTB OUTP GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -8,10 +8,6 @@ set iload [dict get $settings iload]
 set target [dict get $settings target]
 set range_level [expr {$target > 0.675}]
 
-lassign [start_point::find $settings $iload $target] code vctrl
-puts [format "start_code = %d" $code]
-puts [format "start_vctrl_v = %.4f" $vctrl]
-
 # light load runs five output time constants, judged over the last two
 set output_resistance [expr {($vdd / 2.0 - $target) / $iload}]
 set time_constant [expr {$output_resistance * 2e-9}]
@@ -23,12 +19,23 @@ if {5 * $time_constant > 3e-6} {
     set start 1.5e-6
 }
 
+# a whole-converter run costs about 3 CPU minutes a simulated microsecond even when idle,
+# because the clock keeps the controller and the StrongARM switching
+set longest 20e-6
+if {$stop > $longest} {
+    error [format "this load needs %.0f us of simulation, more than the %.0f us one run may take" [expr {$stop * 1e6}] [expr {$longest * 1e6}]]
+}
+
+lassign [start_point::find $settings $iload $target] code vctrl
+puts [format "start_code = %d" $code]
+puts [format "start_vctrl_v = %.4f" $vctrl]
+
 set body [converter::bench $settings $code $range_level]
 append body "
 Iload vout 0 $iload
-.ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
 .save v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
-.tran 0.1n $stop
+.tran 0.5n $stop
 .control
 set wr_singlescale
 set wr_vecnames

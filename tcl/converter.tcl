@@ -90,5 +90,8 @@ Xreset reset_bar 0 0 vin vin rst_n sky130_fd_sc_hd__clkinv_2
 Rrange @RANGE@ range 1k
 
 Xdut vin 0 vout vref ibias clk rst_n range @BITS@ saicap
+
+* looser tolerances than the defaults, to keep a whole-converter run inside its CPU budget
+.option reltol=3e-3 vntol=1e-5
 }]
 }

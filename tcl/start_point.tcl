@@ -31,44 +31,48 @@ Xarray vin 0 vout p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 halt sc_array
     converter::value $found delivered
 }
 
-# vco frequency at one code and VCTRL, from the time of two periods; each point runs once
-proc start_point::vco_frequency {settings code vctrl range_level} {
-    variable known
-    set key [list $code $vctrl $range_level]
-    if {[info exists known] && [dict exists $known $key]} { return [dict get $known $key] }
+# vco frequencies for a list of code and VCTRL pairs, in one run
+proc start_point::vco_frequencies {settings points range_level} {
     set vdd [dict get $settings vdd]
-    set estimate [expr {50e6 * pow(1.25, $code - 31) * ($range_level ? 1.0 : 0.25)}]
-    set stop [expr {8.0 / $estimate}]
     set body "
 .include $::converter::root/circuits/bias.spice
 Vsupply vin 0 $vdd
 Ibias vin ibias 2u
 Xbias vin 0 ibias ib0 ib1 ib2 ib3 ib4 bias
-Vctrl vctrl 0 $vctrl
+Vctrl vctrl 0 0.7
 Vboost boost 0 0
 Vhalt halt 0 0
 Vrange range 0 [expr {$range_level ? $vdd : 0}]
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Xvco vin 0 ib3 vctrl c0 c1 c2 c3 c4 boost halt range p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 "
-    set bits {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append body "Vc$bit c$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
-        lappend bits c$bit
+    for {set phase 0} {$phase < 10} {incr phase} { append body "Cp$phase p$phase 0 20f\n" }
+    append body ".ic v(xvco.r0)=0\n.control\nsave v(p0)\n"
+    set index 0
+    foreach {code vctrl} $points {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            append body "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        # a slow guess covers the slow corner; four periods are measured from the second rising edge
+        set guess [expr {40e6 * pow(1.25, $code - 31) * ($range_level ? 1.0 : 0.25)}]
+        append body "alter vctrl dc = $vctrl\n"
+        append body "tran [expr {0.01 / $guess}] [expr {7.0 / $guess}]\n"
+        append body "meas tran first_$index when v(p0)=[expr {$vdd / 2}] rise=2\n"
+        append body "meas tran last_$index when v(p0)=[expr {$vdd / 2}] rise=4\n"
+        append body "destroy\n"
+        incr index
     }
-    append body "
-Xvco vin 0 ib3 vctrl [join $bits] boost halt range p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
-"
-    for {set phase 0} {$phase < 10} {incr phase} { append body "Cp$phase p$phase 0 25f\n" }
-    append body "
-.ic v(xvco.r0)=0
-.save v(p0)
-.tran [expr {$stop / 4000}] $stop
-.meas tran second when v(p0)=[expr {$vdd / 2}] rise=2
-.meas tran fourth when v(p0)=[expr {$vdd / 2}] rise=4
-"
-    set found [converter::values [converter::simulate $settings vco_${code}_[format %.3f $vctrl] $body]]
-    set frequency [expr {2.0 / ([converter::value $found fourth] - [converter::value $found second])}]
-    dict set known $key $frequency
-    return $frequency
+    append body ".endc\n"
+    set found [converter::values [converter::simulate $settings vco_[incr ::start_point::runs] $body]]
+    set frequencies {}
+    for {set i 0} {$i < $index} {incr i} {
+        lappend frequencies [expr {2.0 / ([converter::value $found last_$i] - [converter::value $found first_$i])}]
+    }
+    return $frequencies
 }
 
 proc start_point::find {settings iload target} {
@@ -93,35 +97,47 @@ proc start_point::find {settings iload target} {
     }
     puts stderr [format "array: R_FSL %.2f ohm, C %.1f pF, needs %.4g Hz" $fsl [expr {1e12 / (4 * $slope)}] $needed]
 
-    # vco: the code whose mid-range frequency lies nearest the need, by bisection
-    variable vctrl_min 0.0
-    variable vctrl_mid 0.68
-    set vctrl_max $vdd
-    set low 0
-    set high 31
-    while {$high - $low > 1} {
-        set code [expr {($low + $high) / 2}]
-        if {[vco_frequency $settings $code $vctrl_mid $range_level] > $needed} { set high $code } else { set low $code }
-    }
-    set f_low [vco_frequency $settings $low $vctrl_mid $range_level]
-    set f_high [vco_frequency $settings $high $vctrl_mid $range_level]
-    set code [expr {abs(log($needed / $f_low)) < abs(log($f_high / $needed)) ? $low : $high}]
-
-    # fine control by interpolating log frequency against VCTRL
+    # vco: the code whose mid-range frequency lies nearest the need
+    set middle 0.7
+    # nine codes around the plan's curve, about 120 MHz at code 31 and 1.25 a code
+    set estimate [expr {round(31 + log($needed / (120e6 * ($range_level ? 1.0 : 0.25))) / log(1.25))}]
+    set first [expr {max(0, min(23, $estimate - 4))}]
     set points {}
-    foreach vctrl [list $vctrl_min $vctrl_mid $vctrl_max] {
-        lappend points $vctrl [expr {log([vco_frequency $settings $code $vctrl $range_level])}]
+    for {set candidate $first} {$candidate < $first + 9} {incr candidate} { lappend points $candidate $middle }
+    set curve [vco_frequencies $settings $points $range_level]
+    set best {}
+    foreach {candidate ignored} $points frequency $curve {
+        set distance [expr {abs(log($frequency / $needed))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set code $candidate
+        }
     }
-    lassign $points v0 l0 v1 l1 v2 l2
+    if {($code == $first && $first > 0) || ($code == $first + 8 && $code < 31)} {
+        error "the needed frequency $needed Hz lies outside codes $first to [expr {$first + 8}] at mid-range"
+    }
+
+    # fine control: interpolate log frequency against VCTRL over the fine range
+    set levels {0.45 0.55 0.65 0.75 0.85 0.95}
+    set points {}
+    foreach level $levels { lappend points $code $level }
+    set logs {}
+    foreach frequency [vco_frequencies $settings $points $range_level] { lappend logs [expr {log($frequency)}] }
     set goal [expr {log($needed)}]
-    if {$goal <= $l0} {
-        set vctrl $v0
-    } elseif {$goal >= $l2} {
-        set vctrl $v2
-    } elseif {$goal <= $l1} {
-        set vctrl [expr {$v0 + ($v1 - $v0) * ($goal - $l0) / ($l1 - $l0)}]
+    if {$goal <= [lindex $logs 0]} {
+        set vctrl [lindex $levels 0]
+    } elseif {$goal >= [lindex $logs end]} {
+        set vctrl [lindex $levels end]
     } else {
-        set vctrl [expr {$v1 + ($v2 - $v1) * ($goal - $l1) / ($l2 - $l1)}]
+        for {set i 1} {$i < [llength $levels]} {incr i} {
+            lassign [lrange $logs $i-1 $i] l0 l1
+            lassign [lrange $levels $i-1 $i] v0 v1
+            if {$goal <= $l1 && $l1 > $l0} {
+                set vctrl [expr {$v0 + ($v1 - $v0) * ($goal - $l0) / ($l1 - $l0)}]
+                break
+            }
+        }
     }
+    puts stderr [format "vco: code %d, VCTRL %.3f V for %.4g Hz" $code $vctrl $needed]
     list $code $vctrl
 }

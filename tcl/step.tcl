@@ -27,9 +27,9 @@ set body [converter::bench $settings $code $range_level]
 append body "
 Iload vout 0 $load
 Ihalt_step vout 0 $second
-.ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
 .save v(vout) v(xdut.halt)
-.tran 0.1n $stop
+.tran 0.5n $stop
 .control
 set wr_singlescale
 set wr_vecnames

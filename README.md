@@ -1,0 +1,70 @@
+# Saicap
+
+Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY130. It runs from a 1.62 to 1.98 V rail (VIN) and regulates VOUT to 0.75 V or 0.60 V, selected by the static RANGE pin, for loads from 20 uA to 2 mA over -20 to 85 C. Ten 2:1 cells share 200 pF of MIM flying capacitance and switch on ten interleaved phases of a current-starved ring VCO. Regulation is hybrid. In steady state a StrongARM comparator on the 10 MHz bench clock pumps the VCO control voltage up or down once a cycle. Two continuous-time window comparators watch VOUT against Vtop and Vbot (target plus and minus 35 mV). An overshoot halts every switch and the ring at once, and switching restarts when a third comparator sees VOUT back at the target. An undershoot forces the full-scale VCO current. Each halt steps the five-bit coarse code down by one, and a railed fine loop carries the code one step toward the rail.
+
+```
+   VREF   RANGE                                                      VIN
+     |      |                                                         |
+  +--v------v--+ Vtop  +-----------+ OVER                    +--------v--------+
+  |   ladder   |------>| window    |------+                  |    sc_array     |
+  | res_high_po|       +-----------+      |                  |  10 x sc_cell   |
+  |  and range | Vmid  +-----------+ MID  |   +----------+   |  20 pF each     |---+--> VOUT
+  |    mux     |---+-->| window    |------+-->|saicap_   |   +--------^--------+   |
+  |            |   |   +-----------+      |   |ctrl      |            | P0..P9     |
+  |            | Vbot  +-----------+ UNDER|   |sky130_hd |   +--------+--------+  === output_cap
+  |            |------>| window    |------+   |cells     |-->| vco, 5-stage    |   |   2 nF MOS
+  +------------+   |   +-----------+          |          |   | ring, 5-bit DAC |  GND
+                   |   +-----------+ decision |          |   +--------^--------+
+                   +-->| strongarm |--------->|          |            | VCTRL
+          VOUT ------->| on CLK    |          +----------+   +--------+--------+
+                       +-----------+    CODE, HALT, BOOST,   | charge_pump     |
+                                        pump and presets --->| rail detectors  |
+                                                             +-----------------+
+```
+
+## Results
+
+Every figure comes from the schematic at transistor level (no block is drawn yet), from the run named beside it. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys, tclsh and the `signoff` command:
+
+```
+make typical     # the whole converter at tt, 1 mA, 0.75 V
+bash .ci/run     # packages, build, measurement tests, sign-off of every configuration, open items
+```
+
+`make test` alone runs the measurement tests, whose last line reads `N passed, N failed`.
+
+The project needs the `signoff` command, which runs every bench at every corner and holds each figure to the specification's limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V for the power stage, drivers, VCO, comparators and logic |
+| GND | supply | ground and substrate |
+| VOUT | output | regulated rail, 0.75 V or 0.60 V, 20 uA to 2 mA |
+| VREF | input | 1.2 V reference, drives the ladder only |
+| IBIAS | input | 2 uA bias current sunk by the IP, sourced by the bench from VIN |
+| CLK | input | 10 MHz clock at VIN levels |
+| RST_N | input | active-low reset at VIN levels; the converter runs from its release |
+| RANGE | input | static; 1 selects 0.75 V, 0 selects 0.60 V; change only under reset |
+| START_CODE[4:0] | input | static coarse code loaded in reset |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the top level `saicap.spice` |
+| rtl/ | the controller in SystemVerilog |
+| tcl/ | controller synthesis and netlisting, the command benches, the waveform measurements |
+| benches/ | ngspice decks of the blocks and the deck benches of the sign-off |
+| signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
+| tests/ | tests of the measurement code and their inputs |
+| doc/ | design review and design notes |
+
+The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd. `tcl/ctrl_spice.tcl` writes it as a SPICE subcircuit of the kit's cells (`build/ctrl/saicap_ctrl.spice`, generated and not committed), which the transistor runs simulate.

@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while the converter was built, with its cause and the fix. Figures name the run that made them.
+
+## Controller over its cell budget
+
+The first controller mapped to 92 sky130_fd_sc_hd cells against the plan's 60. The coarse code was loaded from START_CODE through a clock-domain multiplexer, a separate boost flag chose code 31 in front of the DAC, and two adders made CODE - 1 and CODE + 1. The code register now takes code 31 from BOOST and START_CODE from RST_N through its own asynchronous set and reset, and a single toggle network steps the code up or down by one with saturation. The DAC reads the toggled value, so a pending step shows at once. This brought the count to 65 cells (`make ctrl`, `build/ctrl/stat.txt`), still 5 over the budget. The overrun is listed in `signoff/pending`.
+
+## Operating point lost the initial conditions
+
+A whole-converter run started with VOUT at -0.59 V although the bench set it to 0.75 V. The charge pump outputs RAIL_HI and RAIL_LO were still unconnected, the operating point was singular, and ngspice fell back to a transient operating point, which ignores `.ic`. The charge pump now drives both outputs, and `tcl/converter.tcl` fails a run whose log reports a singular matrix or an error.
+
+## Measure lines with a window
+
+`.meas` prints `name = value from= ... to= ...`, which the first parser of `tcl/converter.tcl` did not read, so a block run seemed to print nothing. The parser now takes the number that follows the name and ignores the rest of the line.
+
+## S1 too narrow at the slow corner
+
+The plan's 29 um PMOS for S1 measured 143 ohm at the slow corner. S1 is 55 um, for about 75 ohm (`benches/sc_rout.sp`).
+
+## Output capacitor wired backwards
+
+The first output_cap had gate and drain swapped (the kit's order is d g s b) and measured 52 pF. `benches/output_cap.sp` caught it. It now measures 2.07 nF at 0.60 V at the slow corner.
+
+## Width-ratioed mirrors in the VCO DAC
+
+Mirrors ratioed by width were off because the kit's models are binned by width, so devices of different widths take different model parameters. Every ratio in the DAC is now a count of identical unit devices. Long channels reduce the DIBL error of the nanoampere mirrors at low codes.
+
+## VCO switches starved at the slow corner
+
+NMOS switches with their source near 0.85 V barely turned on at 1.62 V and -20 C, which capped code 31 at 33 MHz and boost at 48 MHz. The last DAC stage switches on the PMOS source side, and boost enters through a transmission gate (`benches/vco_curve.sp`, `benches/vco_halt.sp`).
+
+## Charge pump hold after a preset
+
+The replica stack that sets the mid-range preset stayed tied to VCTRL and pulled it down by 0.2 V after the preset. Switches at both ends of the replica now free VCTRL between presets (`benches/charge_pump.sp`).
+
+## Comparator trip shift with temperature
+
+A plain inverter after the five-transistor OTA trips where the OTA output reaches the inverter threshold, not where the mirror balances. The first inverter's pull-up is a mirrored current source of one mirror finger's current, so the trip sits at the balance at every temperature (`benches/comparator.sp`, `trip_mv` 0.2 to 0.4 mV).
