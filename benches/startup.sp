@@ -8,7 +8,7 @@ saicap start-up after a 1 us supply ramp
 Vsupply supply 0 pwl(0 0 {ramp} {vdd})
 Rsupply supply vin 0.2
 Vreference reference 0 pwl(0 0 {ramp} {vref})
-Rreference reference vref 1k
+Rreference reference vref 10
 Ibias vin ibias 2u
 
 * clock and reset through kit inverters on the ramping supply
@@ -26,7 +26,7 @@ Xdut vin 0 vout vref ibias clk rst_n range vin vin vin vin vin saicap
 Rload vout 0 {target / 1m}
 
 .save v(vout)
-.tran 0.1n {ramp + 2.5u}
+.tran 0.5n {ramp + 2.5u} 0 2n
 
 .control
 set wr_singlescale

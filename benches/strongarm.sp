@@ -1,9 +1,10 @@
-strongarm decision time and offset
+strongarm decision time, offset and kickback
 
 .include ../circuits/strongarm.spice
 
 .param vcm=0.75
 .param os=0
+.param rsrc=100
 
 vdd vin 0 {vdd}
 
@@ -12,9 +13,14 @@ vclk clks 0 pulse(0 {vdd} 50n 150p 150p 49.8n 100n)
 rclk clks clk 200
 cclk clk 0 2f
 
-* inputs: +-1 mV decisions around the offset, then a 0.3 mV staircase from -15 to +15 mV
+* inp as the vmid ladder tap
+* rsrc is 100 ohm for the offset and delay runs and 70 kohm, the tap's thevenin
+* resistance, for the kickback run. The capacitor stands for the tap decoupling.
 vinp inps 0 {vcm}
-rinp inps inp 100
+rinp inps inp {rsrc}
+cvmid inp 0 2.4p
+
+* inn: +-1 mV decisions around the offset, then a 0.3 mV staircase from -15 to +15 mV
 vcmref vcm 0 {vcm}
 vstep inns vcm pwl(0n {os-1m} 110n {os-1m} 111n {os+1m} 210n {os+1m} 211n {os-1m} 310n {os-1m}
 + 311n {os+1m} 420n {os+1m} 421n -15m 520n -15.0m 521n -14.7m 620n -14.7m
@@ -60,12 +66,14 @@ cqb qb 0 5f
 
 .ic v(q)=0 v(qb)={vdd}
 .option method=gear trtol=1 reltol=1e-4
-.save v(clk) v(q) v(qb) v(inns) i(vdd) i(vinp)
+.save v(clk) v(q) v(qb) v(inns) v(inp) i(vdd)
 .csparam half={vdd/2}
 .csparam level={vcm}
 
 .control
 set num_threads=1
+
+* offset from a stiff source
 tran 0.5n 10.5u
 meas tran inn_flip find v(inns) when v(q)=$&half td=440n fall=1
 meas tran iavg avg i(vdd) from=450n to=10.45u
@@ -75,18 +83,34 @@ echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 let shift = inn_flip - 0.15m - level
 alterparam os = $&shift
+
+* decision level and kickback through the tap resistance
+alterparam rsrc = 70k
+reset
+tran 0.5n 10.5u
+meas tran tap_flip find v(inns) when v(q)=$&half td=440n fall=1
+meas tran inp_max1 max v(inp) from=1450n to=1455n
+meas tran inp_min1 min v(inp) from=1450n to=1455n
+meas tran inp_max2 max v(inp) from=9950n to=9955n
+meas tran inp_min2 min v(inp) from=9950n to=9955n
+let err_mv = (tap_flip - 0.15m - level)*1e3
+let kick_up = max(inp_max1, inp_max2) - level
+let kick_down = level - min(inp_min1, inp_min2)
+let kick_mv = max(kick_up, kick_down)*1e3
+echo "err_mv = $&err_mv"
+echo "kick_mv = $&kick_mv"
+
+* decision time at 1 mV overdrive
+alterparam rsrc = 100
 reset
 tran 0.5n 400n
 meas tran t_pos trig v(clk) val=$&half td=240n rise=1 targ v(q) val=$&half td=240n rise=1
 meas tran t_neg trig v(clk) val=$&half td=340n rise=1 targ v(qb) val=$&half td=340n rise=1
-meas tran qkick integ i(vinp) from=249n to=299n
 let t_decide_pos_ns = t_pos*1e9
 let t_decide_neg_ns = t_neg*1e9
 let t_decide_ns = max(t_decide_pos_ns, t_decide_neg_ns)
-let kick_fc = qkick*1e15
 echo "t_decide_pos_ns = $&t_decide_pos_ns"
 echo "t_decide_neg_ns = $&t_decide_neg_ns"
 echo "t_decide_ns = $&t_decide_ns"
-echo "kick_fc = $&kick_fc"
 .endc
 .end

@@ -1,5 +1,18 @@
 .subckt strongarm VIN GND INP INN CLK Q QB
 
+* preamplifier bias
+XBS1 PBIAS VIN BN1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBS2 BN1 VIN BN2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBS3 BN2 VIN GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBD PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preamplifier
+XPT PTAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAINP AN INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XAINN AP INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRAN AN GND GND sky130_fd_pr__res_xhigh_po w=0.69 l=250
+XRAP AP GND GND sky130_fd_pr__res_xhigh_po w=0.69 l=250
+
 * clock phase
 XCI1 CLKB CLK GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XCI2 CLKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
@@ -14,12 +27,10 @@ XEN1 TAILG CLK EX1 GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 XEN2 EX1 SETB EX2 GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XEN3 EX2 RSTB GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-* tail and input pair
-* the lvt pair matches at about 16 mV um in this bias, well above the nominal 10.9, so each
-* device needs 144 um2 for an offset sigma near 2 mV. pfet_01v8 does not decide at 0.75 V from 1.62 V.
-XTAIL TAIL TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XINP DP INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
-XINN DN INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* tail and latch input pair
+XTAIL TAIL TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINP DP AP TAIL VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINN DN AN TAIL VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative pair
 XLPP OUTP OUTN DP VIN sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58

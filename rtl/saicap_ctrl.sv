@@ -66,7 +66,7 @@ module saicap_ctrl (
   logic [4:0] toggle, stepped;
   logic       running, carry_up, carry_down, down, up, load;
 
-  assign running    = ~halted & ~pending & ~recentre;
+  assign running    = rst_n & ~halted & ~pending & ~recentre;
   assign carry_up   = running & rail_hi & decision;
   assign carry_down = running & rail_lo & ~decision;
 
@@ -108,7 +108,7 @@ module saicap_ctrl (
 
   // fine loop pump, active while the clock is low; boost itself presets VCTRL to its minimum
   logic pumping;
-  assign pumping = running & rst_n & ~boost & ~clk;
+  assign pumping = running & ~boost & ~clk;
   assign pump_up = pumping & decision;
   assign pump_dn = pumping & ~decision;
 

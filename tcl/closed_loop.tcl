@@ -35,7 +35,7 @@ append body "
 Iload vout 0 $iload
 .ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
 .save v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
-.tran 0.5n $stop
+.tran 0.5n $stop 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,9 +32,11 @@ proc converter::simulate {settings name body} {
 
     set log [file join $folder $name.log]
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    cd $here
+    if {$failed} { error "ngspice failed on $name: $message" }
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -79,7 +81,7 @@ proc converter::bench {settings start_code range_level {reset_ns 5}} {
 Vsupply supply 0 @VDD@
 Rsupply supply vin 0.2
 Vreference reference 0 {vref}
-Rreference reference vref 1k
+Rreference reference vref 10
 Ibias vin ibias 2u
 
 * 10 MHz clock and reset through kit inverters
@@ -90,8 +92,5 @@ Xreset reset_bar 0 0 vin vin rst_n sky130_fd_sc_hd__clkinv_2
 Rrange @RANGE@ range 1k
 
 Xdut vin 0 vout vref ibias clk rst_n range @BITS@ saicap
-
-* looser tolerances than the defaults, to keep a whole-converter run inside its CPU budget
-.option reltol=3e-3 vntol=1e-5
 }]
 }

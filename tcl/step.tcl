@@ -29,7 +29,7 @@ Iload vout 0 $load
 Ihalt_step vout 0 $second
 .ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
 .save v(vout) v(xdut.halt)
-.tran 0.5n $stop
+.tran 0.5n $stop 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -37,3 +37,19 @@ The replica stack that sets the mid-range preset stayed tied to VCTRL and pulled
 ## Comparator trip shift with temperature
 
 A plain inverter after the five-transistor OTA trips where the OTA output reaches the inverter threshold, not where the mirror balances. The first inverter's pull-up is a mirrored current source of one mirror finger's current, so the trip sits at the balance at every temperature (`benches/comparator.sp`, `trip_mv` 0.2 to 0.4 mV).
+
+## Ring started in a harmonic mode
+
+In the first whole-converter runs the VCO ran near 80 MHz at code 19, where its block bench gave 8.5 MHz. The operating point under reset leaves every ring node near mid-rail, and the ring left that point with several edges circulating at once. A halt freezes such a pattern, so the mode survived every restart. The converter benches now set one ring node low in the initial conditions (`.ic v(xdut.xvco.r0)=0`), as the VCO's own benches do. The ring itself has no circuit that forces the fundamental mode, which a drawn design needs, and this is listed in `signoff/pending`.
+
+## Reference source drop
+
+With the reference fed through 1 kohm in the converter bench, the ladder's 4.2 uA dropped 4.2 mV across it and Vmid sat 2.6 mV low. The plan's ladder draws about 1 uA, but settling within the start-up time forced a lower-resistance string (4.2 uA at tt). The bench now drives VREF through 10 ohm, which stands for a buffered reference.
+
+## StrongARM kickback on Vmid
+
+The StrongARM was enlarged to a 144 um input pair to bring its offset sigma from 4.4 mV to 1.65 mV (`benches/strongarm.sp`, 20 samples at slow). In the whole converter at tt, 1 mA, each rising clock edge then kicked Vmid up by 13 mV for about 5 ns, exactly while the latch decides, so decisions were wrong by several millivolts. The ladder decoupling (2.4 pF) cannot be raised much because the taps must settle within the start-up time.
+
+## Simulator tolerances and the fine loop
+
+The mean output at tt, 1 mA moved by 5 mV between runs that differed only in `reltol` (3e-3 against 1e-3) with a 5 ns maximum step. A StrongARM decision on a few millivolts is not resolved at a relative tolerance of 3e-3 on a 0.75 V node. The converter benches keep ngspice's default tolerances and cap the step at 2 ns, which agreed within 0.5 mV with a 1 ns cap over the same 1.5 us (about 3 CPU minutes a simulated microsecond).
