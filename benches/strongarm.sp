@@ -89,6 +89,7 @@ alterparam rsrc = 70k
 reset
 tran 0.5n 10.5u
 meas tran tap_flip find v(inns) when v(q)=$&half td=440n fall=1
+* excursion from vcm within 5 ns of two edges, one for each decision
 meas tran inp_max1 max v(inp) from=1450n to=1455n
 meas tran inp_min1 min v(inp) from=1450n to=1455n
 meas tran inp_max2 max v(inp) from=9950n to=9955n

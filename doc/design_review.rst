@@ -106,5 +106,5 @@ Second review
    * - 16
      - Mean VOUT sits at Vmid plus the StrongARM offset. A 4 um2 input pair has 5.5 mV sigma, so three sigma moves VOUT by 16 mV with no row that sees it.
      - serious
-     - The StrongARM input pair is sized for about 2.3 mV sigma including the Vmid tap. A seeded mean-plus-three-sigma offset row on its block bench is not built yet.
-     - ``benches/strongarm.sp`` (``offset_mv``) with mismatch samples. The row is listed in ``signoff/pending``.
+     - The StrongARM takes its inputs through an always-biased preamplifier, which gives 1.60 mV offset sigma over 20 samples at slow and keeps its kickback off Vmid. A seeded mean-plus-three-sigma offset row on its block bench is not built yet.
+     - ``benches/strongarm.sp`` (``offset_mv``, ``err_mv``) with ``--samples 20``. The sign-off row is listed in ``signoff/pending``.

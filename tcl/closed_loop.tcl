@@ -6,7 +6,6 @@ set settings [converter::settings]
 set vdd [dict get $settings vdd]
 set iload [dict get $settings iload]
 set target [dict get $settings target]
-set range_level [expr {$target > 0.675}]
 
 # light load runs five output time constants, judged over the last two
 set output_resistance [expr {($vdd / 2.0 - $target) / $iload}]
@@ -30,23 +29,8 @@ lassign [start_point::find $settings $iload $target] code vctrl
 puts [format "start_code = %d" $code]
 puts [format "start_vctrl_v = %.4f" $vctrl]
 
-set body [converter::bench $settings $code $range_level]
-append body "
-Iload vout 0 $iload
-.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
-.save v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
-.tran 0.5n $stop 0 2n
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata closed_loop.txt v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)
-.endc
-"
-converter::simulate $settings closed_loop $body
-
-set table [measure::read_table [file join [dict get $settings dir] closed_loop.txt]]
+set table [converter::transient $settings closed_loop $code $vctrl "Iload vout 0 $iload" $stop \
+    "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)"]
 set times [measure::column $table time]
 set vout [measure::column $table v(vout)]
 

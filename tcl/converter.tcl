@@ -94,3 +94,23 @@ Rrange @RANGE@ range 1k
 Xdut vin 0 vout vref ibias clk rst_n range @BITS@ saicap
 }]
 }
+
+# whole converter from a start code and VCTRL with the given loads; returns the recorded table
+proc converter::transient {settings name code vctrl loads stop vectors} {
+    set target [dict get $settings target]
+    set body [bench $settings $code [expr {$target > 0.675}]]
+    append body "$loads
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
+.save $vectors
+.tran 0.5n $stop 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata $name.txt $vectors
+.endc
+"
+    simulate $settings $name $body
+    measure::read_table [file join [dict get $settings dir] $name.txt]
+}

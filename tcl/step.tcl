@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] start_point.tcl]
 set settings [converter::settings]
 set vdd [dict get $settings vdd]
 set target [dict get $settings target]
-set range_level [expr {$target > 0.675}]
 set light 20e-6
 set heavy 2e-3
 set edge 10e-9
@@ -23,24 +22,8 @@ set stop [expr {$halt_step + 1.5e-6}]
 set load "pwl(0 $light $step_up $light [expr {$step_up + $edge}] $heavy $step_down $heavy [expr {$step_down + $edge}] $light)"
 set second "pwl(0 0 $halt_step 0 [expr {$halt_step + $edge}] [expr {$heavy - $light}])"
 
-set body [converter::bench $settings $code $range_level]
-append body "
-Iload vout 0 $load
-Ihalt_step vout 0 $second
-.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
-.save v(vout) v(xdut.halt)
-.tran 0.5n $stop 0 2n
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata step.txt v(vout) v(xdut.halt)
-.endc
-"
-converter::simulate $settings step $body
-
-set table [measure::read_table [file join [dict get $settings dir] step.txt]]
+set table [converter::transient $settings step $code $vctrl "Iload vout 0 $load\nIhalt_step vout 0 $second" $stop \
+    "v(vout) v(xdut.halt)"]
 set times [measure::column $table time]
 set vout [measure::column $table v(vout)]
 set halt [measure::column $table v(xdut.halt)]

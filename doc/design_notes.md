@@ -48,8 +48,20 @@ With the reference fed through 1 kohm in the converter bench, the ladder's 4.2 u
 
 ## StrongARM kickback on Vmid
 
-The StrongARM was enlarged to a 144 um input pair to bring its offset sigma from 4.4 mV to 1.65 mV (`benches/strongarm.sp`, 20 samples at slow). In the whole converter at tt, 1 mA, each rising clock edge then kicked Vmid up by 13 mV for about 5 ns, exactly while the latch decides, so decisions were wrong by several millivolts. The ladder decoupling (2.4 pF) cannot be raised much because the taps must settle within the start-up time.
+The StrongARM was first enlarged to a 144 um input pair to bring its offset sigma from 4.4 mV to 1.65 mV (`benches/strongarm.sp`, 20 samples at slow). In the whole converter at tt, 1 mA, each rising clock edge then kicked Vmid up by 13 mV for about 5 ns, exactly while the latch decided, so decisions were wrong by several millivolts. The ladder decoupling (2.4 pF) cannot grow much because the taps must settle within the start-up time. The input pair is now an always-biased preamplifier (pfet_01v8_lvt 16/5, gain 5 to 6) whose gate charge does not change at the clock edge, and the latch kicks the preamplifier outputs instead. On a 70 kohm, 2.4 pF source the decision error is -0.15 mV at tt and the kick 0.65 mV (`benches/strongarm.sp`, `err_mv` and `kick_mv`), with 1.60 mV offset sigma over 20 samples at slow.
+
+## Preamplifier loads in res_xhigh_po
+
+The first preamplifier used res_xhigh_po loads, which lose their temperature coefficient in ngspice and can give a false operating point. They are res_high_po of the same resistance (0.35 by 923 um, about 860 kohm), which a drawn version folds into a serpentine.
 
 ## Simulator tolerances and the fine loop
 
 The mean output at tt, 1 mA moved by 5 mV between runs that differed only in `reltol` (3e-3 against 1e-3) with a 5 ns maximum step. A StrongARM decision on a few millivolts is not resolved at a relative tolerance of 3e-3 on a 0.75 V node. The converter benches keep ngspice's default tolerances and cap the step at 2 ns, which agreed within 0.5 mV with a 1 ns cap over the same 1.5 us (about 3 CPU minutes a simulated microsecond).
+
+## Coarse search does not settle at 2 mA
+
+At tt, 2 mA, 0.75 V the whole converter started 15% too strong, climbed to Vtop, and from there cycled through halts, a boost and the descent from code 31 without settling (`closed_loop` at tt, 2 mA: ripple 129.9 mV, window margin -52.7 mV, mean error +9.65 mV). Three measured shortfalls add up. The window comparators take about 35 ns to respond, so every halt and boost comes late and each descent overshoots Vtop by up to 50 mV. The fine loop moves the frequency 0.3% a clock cycle and the VCO follows VCTRL only after about 1 us, so it cannot take up a 15% start error within the run. The fine loop therefore meets its window only where the start point is close, as at 1 mA. This run took 24 minutes 51 seconds of CPU for 3 us of simulation (1 mA took 8 minutes 22 seconds).
+
+## Runs too long for one bench
+
+The 20 uA points need five output time constants (75 us at tt, 120 us at fast). A whole-converter run costs about 3 CPU minutes a simulated microsecond even when the array is idle, because the clock keeps the 66 controller cells and the StrongARM switching. `tcl/closed_loop.tcl` therefore refuses any run longer than 20 us, and those points stay open. The start-up deck from code 31 switches the array at over 100 MHz and did not finish within 30 minutes at tt.
