@@ -25,9 +25,16 @@ if {$stop > $longest} {
     error [format "this load needs %.0f us of simulation, more than the %.0f us one run may take" [expr {$stop * 1e6}] [expr {$longest * 1e6}]]
 }
 
-lassign [start_point::find $settings $iload $target] code vctrl
+lassign [start_point::find $settings $iload $target] code vctrl frequency
 puts [format "start_code = %d" $code]
 puts [format "start_vctrl_v = %.4f" $vctrl]
+
+# the cost grows with the array's switching cycles, about half a CPU minute each
+set most_cycles 60
+set cycles [expr {$frequency * $stop}]
+if {$cycles > $most_cycles} {
+    error [format "this load needs %.0f switching cycles at %.3g Hz, more than the %d one run may take" $cycles $frequency $most_cycles]
+}
 
 set table [converter::transient $settings closed_loop $code $vctrl "Iload vout 0 $iload" $stop \
     "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)"]

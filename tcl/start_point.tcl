@@ -139,5 +139,5 @@ proc start_point::find {settings iload target} {
         }
     }
     puts stderr [format "vco: code %d, VCTRL %.3f V for %.4g Hz" $code $vctrl $needed]
-    list $code $vctrl
+    list $code $vctrl $needed
 }

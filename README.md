@@ -26,7 +26,22 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 Every figure comes from the schematic at transistor level (no block is drawn yet), from the run named beside it. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| function_typical | within 10 mV | +1.49 mV | closed_loop, schematic, tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | +1.49 mV at tt, +5.23 mV at fast | closed_loop, schematic, 1 mA, 0.75 V | met at tt and fast; slow in `signoff/pending` |
+| efficiency_1ma | at least 55% | 68.4% at tt, 64.4% at fast | closed_loop, schematic, 1 mA, 0.75 V | met at tt and fast; slow in `signoff/pending` |
+| ripple_2ma | at most 15 mV | 129.9 mV at tt | closed_loop, schematic, 2 mA, 0.75 V | missed |
+| vout_2ma | within 10 mV | +9.65 mV at tt, 0.75 V, with the coarse search cycling | closed_loop, schematic, 2 mA | not met |
+| loop_stability | at least 10 mV | -52.7 mV at tt, 2 mA | closed_loop, schematic | missed; 20 uA not run |
+| load_step | at most 65 mV | no figure: the run did not finish in 30 minutes at tt | step, schematic | not met |
+| startup | at most 2 us | no figure: the run did not finish in 30 minutes at tt | startup, schematic | not met |
+| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 5.35 mV at 85 C, 0.75 V | thresholds, schematic, slow | met |
+| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -7.59 mV at 85 C, 0.75 V | thresholds, schematic, slow | met |
+| logic_reset | 0 unknown outputs | 0 | logic (Icarus, RTL) | met |
+| input_current_20ua, model_agreement, logic_bench, flow rows | | no figure: the model, the logic bench and the flow are not built yet | | not met |
+
+One closed_loop run at tt took 9 minutes of CPU at 1 mA and 24 minutes 51 seconds at 2 mA (`signoff sim`, one ngspice thread).
 
 ## Running it
 
