@@ -24,24 +24,27 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 ## Results
 
-Every figure comes from the schematic at transistor level (no block is drawn yet), from the run named beside it. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
+Every figure comes from the schematic at transistor level, since no block is drawn yet. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Run | Status |
+Figures come from the closed_loop, thresholds and logic runs of `signoff run signoff/saicap.toml` as `.ci/run` calls it, and from its per-run logs where a row was not judged as a whole.
+
+| Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
-| function_typical | within 10 mV | +1.49 mV | closed_loop, schematic, tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | +1.49 mV at tt, +5.23 mV at fast | closed_loop, schematic, 1 mA, 0.75 V | met at tt and fast; slow in `signoff/pending` |
-| efficiency_1ma | at least 55% | 68.4% at tt, 64.4% at fast | closed_loop, schematic, 1 mA, 0.75 V | met at tt and fast; slow in `signoff/pending` |
-| ripple_2ma | at most 15 mV | 129.9 mV at tt | closed_loop, schematic, 2 mA, 0.75 V | missed |
-| vout_2ma | within 10 mV | +9.65 mV at tt, 0.75 V, with the coarse search cycling | closed_loop, schematic, 2 mA | not met |
-| loop_stability | at least 10 mV | -52.7 mV at tt, 2 mA | closed_loop, schematic | missed; 20 uA not run |
-| load_step | at most 65 mV | no figure: the run did not finish in 30 minutes at tt | step, schematic | not met |
-| startup | at most 2 us | no figure: the run did not finish in 30 minutes at tt | startup, schematic | not met |
-| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 5.35 mV at 85 C, 0.75 V | thresholds, schematic, slow | met |
-| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -7.59 mV at 85 C, 0.75 V | thresholds, schematic, slow | met |
-| logic_reset | 0 unknown outputs | 0 | logic (Icarus, RTL) | met |
-| input_current_20ua, model_agreement, logic_bench, flow rows | | no figure: the model, the logic bench and the flow are not built yet | | not met |
+| function_typical | within 10 mV | +1.49 mV | tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | +1.49 mV at tt, +5.23 mV at fast | 1 mA, 0.75 V | open: slow not run (74 switching cycles, over the 60 a run may take) |
+| efficiency_1ma | at least 55% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | open: slow not run |
+| efficiency_1ma_stretch | at least 65% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | stretch, missed at fast |
+| vout_2ma | within 10 mV | +3.41 mV at tt and +7.89 mV at slow (0.60 V), +37.7 mV at fast (0.60 V) | 2 mA | missed at fast, 0.60 V; 0.75 V open |
+| ripple_2ma | at most 15 mV | 129.9 mV at tt | 2 mA, 0.75 V | missed, the coarse search does not settle |
+| loop_stability | at least 10 mV | -52.7 mV at tt, 2 mA | 0.75 V | missed; 20 uA not run (75 to 120 us of simulation) |
+| load_step | at most 65 mV | no figure | step bench | open: does not finish within its 15 minutes |
+| startup | at most 2 us | no figure | start-up deck | open: does not finish within its 15 minutes |
+| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 5.44 mV | slow, 85 C, 0.60 V | met |
+| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -7.59 mV | slow, 85 C, 0.75 V | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
+| input_current_20ua, model_agreement, logic_bench, flow rows | | no figure | | open: the model, the logic bench and the flow are not built yet |
 
-One closed_loop run at tt took 9 minutes of CPU at 1 mA and 24 minutes 51 seconds at 2 mA (`signoff sim`, one ngspice thread).
+The 2 mA, 0.75 V figures at tt (+9.65 mV mean, 129.9 mV ripple, -52.7 mV margin) come from `signoff sim signoff/saicap.toml closed_loop --corner tt --at iload=2e-3 --at target=0.75`, which took 24 minutes 51 seconds of CPU; the same run at 1 mA took 9 minutes. The whole `.ci/run` took 47 minutes 53 seconds on 8 cores and 119 CPU minutes. That is inside the plan's 160 CPU minutes only because the longest runs are refused or end at their time limits. Every open row is listed with its reason in `signoff/pending`.
 
 ## Running it
 

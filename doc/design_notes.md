@@ -65,3 +65,7 @@ At tt, 2 mA, 0.75 V the whole converter started 15% too strong, climbed to Vtop,
 ## Runs too long for one bench
 
 The 20 uA points need five output time constants (75 us at tt, 120 us at fast). A whole-converter run costs about 3 CPU minutes a simulated microsecond even when the array is idle, because the clock keeps the 66 controller cells and the StrongARM switching. `tcl/closed_loop.tcl` therefore refuses any run longer than 20 us, and those points stay open. The cost of a fixed-load run also grows with the array's switching cycles, about half a CPU minute each at tt, so a run of more than 60 cycles is refused as well. This leaves out the slow corner at 1 mA (74 cycles at 24.7 MHz) and at 2 mA, 0.75 V (152 cycles). The start-up deck from code 31 switches the array at over 100 MHz and did not finish within 30 minutes at tt.
+
+## Controller missing from the deck benches
+
+The first full sign-off run could not simulate the start-up deck, because a deck takes every cell from its schematic and the controller had only its generated netlist configured. The controller's entry in `signoff/saicap.toml` now names the generated file (`build/ctrl/saicap_ctrl.spice`, from `make ctrl`) as its schematic as well.
