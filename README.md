@@ -26,7 +26,7 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 Every figure comes from the schematic at transistor level, since no block is drawn yet. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
-Figures come from the closed_loop, thresholds and logic runs of `signoff run signoff/saicap.toml` as `.ci/run` calls it, and from its per-run logs where a row was not judged as a whole.
+Figures come from `signoff run signoff/saicap.toml` as `.ci/run` calls it (verdict SIGNOFF OPEN), and from its per-run logs where a row was not judged as a whole.
 
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
@@ -34,17 +34,17 @@ Figures come from the closed_loop, thresholds and logic runs of `signoff run sig
 | function | within 10 mV | +1.49 mV at tt, +5.23 mV at fast | 1 mA, 0.75 V | open: slow not run (74 switching cycles, over the 60 a run may take) |
 | efficiency_1ma | at least 55% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | open: slow not run |
 | efficiency_1ma_stretch | at least 65% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | stretch, missed at fast |
-| vout_2ma | within 10 mV | +3.41 mV at tt and +7.89 mV at slow (0.60 V), +37.7 mV at fast (0.60 V) | 2 mA | missed at fast, 0.60 V; 0.75 V open |
-| ripple_2ma | at most 15 mV | 129.9 mV at tt | 2 mA, 0.75 V | missed, the coarse search does not settle |
-| loop_stability | at least 10 mV | -52.7 mV at tt, 2 mA | 0.75 V | missed; 20 uA not run (75 to 120 us of simulation) |
-| load_step | at most 65 mV | no figure | step bench | open: does not finish within its 15 minutes |
-| startup | at most 2 us | no figure | start-up deck | open: does not finish within its 15 minutes |
+| vout_2ma | within 10 mV | +3.41 mV at tt and +7.89 mV at slow (0.60 V), +37.7 mV at fast (0.60 V), +8.48 mV at tt (0.75 V) | 2 mA | missed at fast, 0.60 V; slow, 0.75 V not run |
+| ripple_2ma | at most 15 mV | 130.0 mV at tt | 2 mA, 0.75 V | missed, the coarse search does not settle |
+| loop_stability | at least 10 mV | -51.1 mV at tt, 2 mA | 0.75 V | missed; 20 uA not run (30 to 120 us of simulation) |
+| load_step | at most 65 mV | no figure | step bench | open: no corner finishes within its 15 minutes |
+| startup | at most 2 us | 0.05 us at tt, 0.10 us at slow, 0.04 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs do not finish within their 15 minutes |
 | threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 5.44 mV | slow, 85 C, 0.60 V | met |
 | threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -7.59 mV | slow, 85 C, 0.75 V | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
 | input_current_20ua, model_agreement, logic_bench, flow rows | | no figure | | open: the model, the logic bench and the flow are not built yet |
 
-The 2 mA, 0.75 V figures at tt (+9.65 mV mean, 129.9 mV ripple, -52.7 mV margin) come from `signoff sim signoff/saicap.toml closed_loop --corner tt --at iload=2e-3 --at target=0.75`, which took 24 minutes 51 seconds of CPU; the same run at 1 mA took 9 minutes. The whole `.ci/run` took 47 minutes 53 seconds on 8 cores and 119 CPU minutes. That is inside the plan's 160 CPU minutes only because the longest runs are refused or end at their time limits. Every open row is listed with its reason in `signoff/pending`.
+One closed_loop run at tt, 2 mA, 0.75 V took 24 minutes 51 seconds of CPU alone on the machine (`signoff sim signoff/saicap.toml closed_loop --corner tt --at iload=2e-3 --at target=0.75`), and 26 minutes inside the full run; the same run at 1 mA took 9 minutes. The whole `.ci/run` took 41 minutes 30 seconds on 8 cores and 176 CPU minutes, over the plan's 160 CPU minutes, although the longest runs are refused or end at their time limits. On a 2-core machine it would need about 90 minutes. Every open row is listed with its reason in `signoff/pending`.
 
 ## Running it
 

@@ -60,11 +60,11 @@ The mean output at tt, 1 mA moved by 5 mV between runs that differed only in `re
 
 ## Coarse search does not settle at 2 mA
 
-At tt, 2 mA, 0.75 V the whole converter started 15% too strong, climbed to Vtop, and from there cycled through halts, a boost and the descent from code 31 without settling (`closed_loop` at tt, 2 mA: ripple 129.9 mV, window margin -52.7 mV, mean error +9.65 mV). Three measured shortfalls add up. The window comparators take about 35 ns to respond, so every halt and boost comes late and each descent overshoots Vtop by up to 50 mV. The fine loop moves the frequency 0.3% a clock cycle and the VCO follows VCTRL only after about 1 us, so it cannot take up a 15% start error within the run. The fine loop therefore meets its window only where the start point is close, as at 1 mA. This run took 24 minutes 51 seconds of CPU for 3 us of simulation (1 mA took 8 minutes 22 seconds).
+At tt, 2 mA, 0.75 V the whole converter started 15% too strong, climbed to Vtop, and from there cycled through halts, a boost and the descent from code 31 without settling (`closed_loop` at tt, 2 mA in the sign-off run: ripple 130.0 mV, window margin -51.1 mV, mean error +8.48 mV). Three measured shortfalls add up. The window comparators take about 35 ns to respond, so every halt and boost comes late and each descent overshoots Vtop by up to 50 mV. The fine loop moves the frequency 0.3% a clock cycle and the VCO follows VCTRL only after about 1 us, so it cannot take up a 15% start error within the run. The fine loop therefore meets its window only where the start point is close, as at 1 mA. A standalone run of this point took 24 minutes 51 seconds of CPU for 3 us of simulation, against 9 minutes at 1 mA.
 
 ## Runs too long for one bench
 
-The 20 uA points need five output time constants (75 us at tt, 120 us at fast). A whole-converter run costs about 3 CPU minutes a simulated microsecond even when the array is idle, because the clock keeps the 66 controller cells and the StrongARM switching. `tcl/closed_loop.tcl` therefore refuses any run longer than 20 us, and those points stay open. The cost of a fixed-load run also grows with the array's switching cycles, about half a CPU minute each at tt, so a run of more than 60 cycles is refused as well. This leaves out the slow corner at 1 mA (74 cycles at 24.7 MHz) and at 2 mA, 0.75 V (152 cycles). The start-up deck from code 31 switches the array at over 100 MHz and did not finish within 30 minutes at tt.
+The 20 uA points need five output time constants (75 us at tt, 120 us at fast). A whole-converter run costs about 3 CPU minutes a simulated microsecond even when the array is idle, because the clock keeps the 66 controller cells and the StrongARM switching. `tcl/closed_loop.tcl` therefore refuses any run longer than 20 us, and those points stay open. The cost of a fixed-load run also grows with the array's switching cycles, about half a CPU minute each at tt, so a run of more than 60 cycles is refused as well. This leaves out the slow corner at 1 mA (74 cycles at 24.7 MHz) and at 2 mA, 0.75 V (152 cycles). The start-up deck settles the 0.60 V range within 0.10 us of the ramp's end at every corner, but in the 0.75 V range code 31 switches the array at over 100 MHz and the run does not finish within the bench's 15 minutes.
 
 ## Controller missing from the deck benches
 
