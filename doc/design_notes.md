@@ -40,11 +40,11 @@ A plain inverter after the five-transistor OTA trips where the OTA output reache
 
 ## Ring started in a harmonic mode
 
-In the first whole-converter runs the VCO ran near 80 MHz at code 19, where its block bench gave 8.5 MHz. The operating point under reset leaves every ring node near mid-rail, and the ring left that point with several edges circulating at once. A halt freezes such a pattern, so the mode survived every restart. The converter benches now set one ring node low in the initial conditions (`.ic v(xdut.xvco.r0)=0`), as the VCO's own benches do. The ring itself has no circuit that forces the fundamental mode, which a drawn design needs, and this is listed in `signoff/pending`.
+In the first whole-converter runs (closed_loop at tt, 1 mA, 0.75 V) the VCO ran near 80 MHz at code 19, where its block bench (`tcl/start_point.tcl` block run) gave 8.5 MHz. The operating point under reset leaves every ring node near mid-rail, and the ring left that point with several edges circulating at once. A halt freezes such a pattern, so the mode survived every restart. The converter benches now set one ring node low in the initial conditions (`.ic v(xdut.xvco.r0)=0`), as the VCO's own benches do. The ring itself has no circuit that forces the fundamental mode, which a drawn design needs, and this is listed in `signoff/pending`.
 
 ## Reference source drop
 
-With the reference fed through 1 kohm in the converter bench, the ladder's 4.2 uA dropped 4.2 mV across it and Vmid sat 2.6 mV low. The plan's ladder draws about 1 uA, but settling within the start-up time forced a lower-resistance string (4.2 uA at tt). The bench now drives VREF through 10 ohm, which stands for a buffered reference.
+With the reference fed through 1 kohm in the converter bench (closed_loop at tt, 1 mA), the ladder's 4.2 uA dropped 4.2 mV across it and Vmid sat 2.6 mV low. The plan's ladder draws about 1 uA, but settling within the start-up time forced a lower-resistance string (4.2 uA at tt). The bench now drives VREF through 10 ohm, which stands for a buffered reference.
 
 ## StrongARM kickback on Vmid
 
