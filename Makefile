@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/saicap.toml
 CTRL := build/ctrl/saicap_ctrl.spice
 
-.PHONY: all ctrl test typical signoff pending clean
+.PHONY: all ctrl test typical signoff pending clean recorded step-phase load-pulse startup-light
 
 all: ctrl
 
@@ -16,9 +16,9 @@ $(CTRL): rtl/saicap_ctrl.sv tcl/synth_ctrl.tcl tcl/ctrl_spice.tcl
 	yosys -q -l build/ctrl/synth.log -c tcl/synth_ctrl.tcl
 	tclsh tcl/ctrl_spice.tcl build/ctrl/saicap_ctrl.json $@
 
-# measurement code
-test:
-	tclsh tests/measure_test.tcl
+# measurement code, and the controller's sequences on its RTL and its cells
+test: ctrl
+	tclsh tests/all.tcl
 
 # whole converter at typical, 1 mA, 0.75 V
 typical: ctrl
@@ -26,6 +26,20 @@ typical: ctrl
 
 signoff: ctrl
 	signoff run $(CONFIG)
+
+# runs outside CI, recorded in doc/design_notes.md with their CPU time, failures too
+RECORDED := benches/recorded.toml
+
+recorded: step-phase load-pulse startup-light
+
+step-phase: ctrl
+	for target in 0.75 0.6; do signoff sim $(CONFIG) step --corner fast --at target=$$target --at phase=0.5; done
+
+load-pulse: ctrl
+	for target in 0.75 0.6; do signoff sim $(RECORDED) pulse --corner fast --at target=$$target; done
+
+startup-light: ctrl
+	for target in 0.75 0.6; do signoff sim $(CONFIG) startup --corner tt --at target=$$target --at load=20e-6 --at hold=6e-6; done
 
 pending:
 	@cat signoff/pending

@@ -1,106 +1,192 @@
-Saicap charge pump with the vco at code 15
+Saicap charge pump with the vco fine stage as its load
 
 .include ../circuits/bias.spice
-.include ../circuits/vco.spice
 .include ../circuits/charge_pump.spice
 
 vdd vin 0 {vdd}
+vpump vin vinp 0
 ibias vin ibias 2u
 xbias vin 0 ibias ib0 ib1 ib2 ib3 ib4 bias
 
-* code 15, range 1
-vc0 c0 0 {vdd}
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
-vc4 c4 0 0
-vboost boost 0 0
-vhalt halt 0 0
-vrange rng 0 {vdd}
+* vco fine stage, r = i(root)/i(base) with root near its diode voltage
+XREF ib0 ib0 vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREFP nref ib0 vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+vroot root 0 {vdd-0.95}
+vmbase root based 0
+XBASE based nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+XFINE root vctrl fs 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLIM fs nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 
-* start at the middle, 20 up and 20 down pulses in the low half of a 10 MHz clock, then both presets
-* the plateaus are long because the vco bias chain takes about a microsecond to follow vctrl
-vpmid pmidd 0 pwl(0 {vdd} 200n {vdd} 200.15n 0 26.4u 0 26.40015u {vdd} 26.6u {vdd} 26.60015u 0)
-vpmin pmind 0 pwl(0 0 26u 0 26.00015u {vdd} 26.1u {vdd} 26.10015u 0)
-vup upd 0 pulse(0 {vdd} 6.05u 150p 150p 49.7n 100n 20)
-vdn dnd 0 pulse(0 {vdd} 16.05u 150p 150p 49.7n 100n 20)
-rpmid pmidd pmid 300
-rpmin pmind pmin 300
-rup upd up 300
-rdn dnd dn 300
+* controller outputs, one burst a source
+* min from the top, mid from the bottom: 5 tracking pulses up, 5 down, one acquisition
+* pulse up and down, a 5 us hold, then the same at high and at min, 60 acquisition
+* pulses up, mid from the top and 70 down
+vpn1 pn1 0 pulse(0 {vdd} 300n 150p 150p 150n 1u 1)
+vpn2 pnd pn1 pulse(0 {vdd} 8.9u 150p 150p 150n 1u 1)
+vpm1 pm1 0 pulse(0 {vdd} 600n 150p 150p 150n 1u 1)
+vpm2 pmd pm1 pulse(0 {vdd} 16.6u 150p 150p 150n 1u 1)
+vph phd 0 pulse(0 {vdd} 7.3u 150p 150p 150n 1u 1)
+vg1 g1 0 pulse(0 {vdd} 1.81u 150p 150p 280n 1u 1)
+vg2 g2 g1 pulse(0 {vdd} 8.51u 150p 150p 280n 1u 1)
+vg3 gd g2 pulse(0 {vdd} 10.11u 150p 150p 20u 40u 1)
+vu1 u1 0 pulse(0 {vdd} 850n 150p 150p 49.7n 100n 5)
+vu2 u2 u1 pulse(0 {vdd} 1.85u 150p 150p 49.7n 100n 1)
+vu3 u3 u2 pulse(0 {vdd} 7.55u 150p 150p 49.7n 100n 5)
+vu4 u4 u3 pulse(0 {vdd} 8.55u 150p 150p 49.7n 100n 1)
+vu5 u5 u4 pulse(0 {vdd} 9.15u 150p 150p 49.7n 100n 5)
+vu6 u6 u5 pulse(0 {vdd} 10.15u 150p 150p 49.7n 100n 1)
+vu7 ud u6 pulse(0 {vdd} 10.45u 150p 150p 49.7n 100n 60)
+vd1 d1 0 pulse(0 {vdd} 1.35u 150p 150p 49.7n 100n 5)
+vd2 d2 d1 pulse(0 {vdd} 1.95u 150p 150p 49.7n 100n 1)
+vd3 d3 d2 pulse(0 {vdd} 8.05u 150p 150p 49.7n 100n 5)
+vd4 d4 d3 pulse(0 {vdd} 8.65u 150p 150p 49.7n 100n 1)
+vd5 d5 d4 pulse(0 {vdd} 9.65u 150p 150p 49.7n 100n 5)
+vd6 d6 d5 pulse(0 {vdd} 10.25u 150p 150p 49.7n 100n 1)
+vd7 dd d6 pulse(0 {vdd} 16.85u 150p 150p 49.7n 100n 70)
+rpm pmd pmid 300
+rph phd phigh 300
+rpn pnd pmin 300
+rg gd gear 300
+ru ud up 300
+rd dd dn 300
 
-xcp vin 0 ib1 up dn pmid pmin vctrl railhi raillo charge_pump
-xvco vin 0 ib0 vctrl c0 c1 c2 c3 c4 boost halt rng p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
+xcp vinp 0 ib1 up dn gear phigh pmid pmin vctrl railhi raillo charge_pump
+crh railhi 0 5f
+crl raillo 0 5f
 
-* sc_cell phase inputs
-cp0 p0 0 10f
-cp1 p1 0 10f
-cp2 p2 0 10f
-cp3 p3 0 10f
-cp4 p4 0 10f
-cp5 p5 0 10f
-cp6 p6 0 10f
-cp7 p7 0 10f
-cp8 p8 0 10f
-cp9 p9 0 10f
-
-.ic v(xvco.r0)=0
+* The default gmin of 1e-12 S on each junction at vctrl leaks picoamperes, far more than the
+* devices do at 85 C, and would swamp the hold figure.
+.option gmin=1e-15
+.option method=gear
+.ic v(vctrl)={vdd}
 
 .control
 set num_threads=1
-save p0 vctrl raillo railhi vin
-tran 1n 26.8u
+save vin vctrl railhi raillo vroot#branch vmbase#branch vpump#branch
+tran 1n 24u
+let r = -i(vroot)/i(vmbase)
 let vth = v(vin)[0]/2
 
-* frequency on each plateau, four periods
-meas tran ta1 when v(p0)=vth rise=1 from=4u
-meas tran ta5 when v(p0)=vth rise=5 from=4u
-meas tran tb1 when v(p0)=vth rise=1 from=14u
-meas tran tb5 when v(p0)=vth rise=5 from=14u
-meas tran tc1 when v(p0)=vth rise=1 from=24u
-meas tran tc5 when v(p0)=vth rise=5 from=24u
-let fmid = 4/(ta5 - ta1)
-let fup = 4/(tb5 - tb1)
-let fdn = 4/(tc5 - tc1)
-let stepup = 100*(exp(ln(fup/fmid)/20) - 1)
-let stepdn = 100*(exp(ln(fup/fdn)/20) - 1)
-let step = (stepup + stepdn)/2
+* presets, settled within 1% of the value at the end of each
+meas tran r_min_top find r at=445n
+meas tran r_mid_end find r at=745n
+meas tran r_high_end find r at=7.445u
+meas tran r_min find r at=9.045u
+meas tran r_mid_top_end find r at=16.745u
+meas tran t_min_top when r=1.02 fall=1 from=300n
+let err = abs(r/r_mid_end - 1)
+meas tran t_mid when err=0.01 cross=last from=600n to=750n
+let err = abs(r/r_high_end - 1)
+meas tran t_high when err=0.01 cross=last from=7.3u to=7.45u
+meas tran t_min when r=1.02 fall=1 from=8.9u
+let err = abs(r/r_mid_top_end - 1)
+meas tran t_mid_top when err=0.01 cross=last from=16.6u to=16.75u
+let min_top_settle_ns = 1e9*(t_min_top - 300.075n)
+let mid_settle_ns = 1e9*(t_mid - 600.075n)
+let high_settle_ns = 1e9*(t_high - 7.300075u)
+let min_settle_ns = 1e9*(t_min - 8.900075u)
+let mid_top_settle_ns = 1e9*(t_mid_top - 16.600075u)
 
-* hold, from the vctrl drift with both pulses low
-meas tran vh1 find v(vctrl) at=19u
-meas tran vh2 find v(vctrl) at=25u
-meas tran vu1 find v(vctrl) at=6u
-meas tran vu2 find v(vctrl) at=8.1u
-let sens = ln(fup/fmid)/(vu2 - vu1)
-let drift = 100*sens*(vh2 - vh1)/6
+* steps, percent of r a pulse, and the r held after each preset
+meas tran m0 find r at=840n
+meas tran m1 find r at=1.34u
+meas tran m2 find r at=1.84u
+meas tran m3 find r at=1.94u
+meas tran m4 find r at=2.04u
+meas tran h0 find r at=7.54u
+meas tran h1 find r at=8.04u
+meas tran h2 find r at=8.54u
+meas tran h3 find r at=8.64u
+meas tran h4 find r at=8.74u
+meas tran q0 find r at=9.14u
+meas tran q1 find r at=9.64u
+meas tran q2 find r at=10.14u
+meas tran q3 find r at=10.24u
+meas tran q4 find r at=10.34u
+let r_mid = m0
+let r_high = h0
+let track_up_pct = 100*(exp(ln(m1/m0)/5) - 1)
+let track_dn_pct = 100*(1 - exp(ln(m2/m1)/5))
+let acq_up_pct = 100*(m3/m2 - 1)
+let acq_dn_pct = 100*(1 - m4/m3)
+let high_track_up_pct = 100*(exp(ln(h1/h0)/5) - 1)
+let high_track_dn_pct = 100*(1 - exp(ln(h2/h1)/5))
+let high_acq_up_pct = 100*(h3/h2 - 1)
+let high_acq_dn_pct = 100*(1 - h4/h3)
+let min_track_up_pct = 100*(exp(ln(q1/q0)/5) - 1)
+let min_track_dn_pct = 100*(1 - exp(ln(q2/q1)/5))
+let min_acq_up_pct = 100*(q3/q2 - 1)
+let min_acq_dn_pct = 100*(1 - q4/q3)
 
-* presets
-meas tran vmid find v(vctrl) at=26.6u
-meas tran vmin find v(vctrl) at=26.1u
-let vmidlo = vmid - 5m
-meas tran tmid when v(vctrl)=vmidlo rise=1 from=26.4u
-let premid = 1e9*(tmid - 26.4u)
-meas tran tmin when v(raillo)=vth rise=1 from=26u
-let premin = 1e9*(tmin - 26u)
-meas tran rlmin find v(raillo) at=26.15u
-meas tran rlmid find v(raillo) at=26.65u
-meas tran rhmid find v(railhi) at=26.65u
-let rail_lo_after_premin = rlmin gt vth
-let rail_hi_after_premid = rhmid gt vth
-let rail_lo_after_premid = rlmid gt vth
+* hold at mid-range, all inputs low
+meas tran ra find r at=2.1u
+meas tran rb find r at=7.1u
+meas tran va find v(vctrl) at=2.1u
+meas tran vb find v(vctrl) at=7.1u
+let hold_droop_pct = 100*(rb/ra - 1)
+let hold_droop_uv = 1e6*(vb - va)
+meas tran ipump avg i(vpump) from=2.2u to=7.1u
+let iq_ua = 1e6*ipump
 
-echo "step_pct = $&step"
-echo "step_up_pct = $&stepup"
-echo "step_down_pct = $&stepdn"
-echo "vmid_v = $&vmid"
-echo "vmin_v = $&vmin"
-echo "premid_ns = $&premid"
-echo "premin_ns = $&premin"
-echo "rail_lo_after_premin = $&rail_lo_after_premin"
-echo "rail_hi_after_premid = $&rail_hi_after_premid"
-echo "rail_lo_after_premid = $&rail_lo_after_premid"
-echo "f_mid_hz = $&fmid"
-echo "hold_drift_pct_per_us = $&drift"
+* rail flags at the presets
+meas tran hi_at_mid find v(railhi) at=840n
+meas tran lo_at_mid find v(raillo) at=840n
+meas tran hi_at_high find v(railhi) at=7.54u
+meas tran lo_at_high find v(raillo) at=7.54u
+meas tran lo_at_min find v(raillo) at=9.14u
+
+* rails, r at each flag edge while pumping in acquisition gear
+meas tran t_lo_off when v(raillo)=vth fall=1 from=10.4u
+meas tran t_hi_on when v(railhi)=vth rise=1 from=10.4u
+meas tran t_lo_on when v(raillo)=vth rise=1 from=16.8u
+meas tran r_rail_lo_off find r at=t_lo_off
+meas tran r_rail_hi find r at=t_hi_on
+meas tran r_rail_lo find r at=t_lo_on
+meas tran r_top find r at=16.59u
+meas tran r_bottom find r at=23.95u
+let v10 = 0.1*v(vin)[0]
+let v90 = 0.9*v(vin)[0]
+meas tran hi_rise trig v(railhi) val=v10 rise=1 from=10.4u targ v(railhi) val=v90 rise=1 from=10.4u
+meas tran lo_rise trig v(raillo) val=v10 rise=1 from=16.8u targ v(raillo) val=v90 rise=1 from=16.8u
+let rail_hi_rise_ns = 1e9*hi_rise
+let rail_lo_rise_ns = 1e9*lo_rise
+
+echo "r_mid = $&r_mid"
+echo "r_high = $&r_high"
+echo "r_min = $&r_min"
+echo "mid_settle_ns = $&mid_settle_ns"
+echo "mid_top_settle_ns = $&mid_top_settle_ns"
+echo "high_settle_ns = $&high_settle_ns"
+echo "min_settle_ns = $&min_settle_ns"
+echo "min_top_settle_ns = $&min_top_settle_ns"
+echo "track_up_pct = $&track_up_pct"
+echo "track_dn_pct = $&track_dn_pct"
+echo "acq_up_pct = $&acq_up_pct"
+echo "acq_dn_pct = $&acq_dn_pct"
+echo "high_track_up_pct = $&high_track_up_pct"
+echo "high_track_dn_pct = $&high_track_dn_pct"
+echo "high_acq_up_pct = $&high_acq_up_pct"
+echo "high_acq_dn_pct = $&high_acq_dn_pct"
+echo "min_track_up_pct = $&min_track_up_pct"
+echo "min_track_dn_pct = $&min_track_dn_pct"
+echo "min_acq_up_pct = $&min_acq_up_pct"
+echo "min_acq_dn_pct = $&min_acq_dn_pct"
+echo "r_rail_hi = $&r_rail_hi"
+echo "r_rail_lo = $&r_rail_lo"
+echo "r_rail_lo_off = $&r_rail_lo_off"
+echo "r_top = $&r_top"
+echo "r_bottom = $&r_bottom"
+echo "rail_hi_rise_ns = $&rail_hi_rise_ns"
+echo "rail_lo_rise_ns = $&rail_lo_rise_ns"
+echo "rail_hi_at_mid_v = $&hi_at_mid"
+echo "rail_lo_at_mid_v = $&lo_at_mid"
+echo "rail_hi_at_high_v = $&hi_at_high"
+echo "rail_lo_at_high_v = $&lo_at_high"
+echo "rail_lo_at_min_v = $&lo_at_min"
+echo "hold_droop_pct = $&hold_droop_pct"
+echo "hold_droop_uv = $&hold_droop_uv"
+echo "iq_ua = $&iq_ua"
 .endc
 
 .end

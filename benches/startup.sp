@@ -3,6 +3,8 @@ saicap start-up after a 1 us supply ramp
 
 .param range_level={target > 0.675 ? 1 : 0}
 .param ramp=1u
+.param load=1m
+.param hold=0.5u
 
 * supply, reference and bias ramp together
 Vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -22,17 +24,26 @@ Rrange range_source range 1k
 * start code 31, strapped to the supply
 Xdut vin 0 vout vref ibias clk rst_n range vin vin vin vin vin saicap
 
-* resistive load, 1 mA at the target
-Rload vout 0 {target / 1m}
+* resistive load at the target
+Rload vout 0 {target / load}
 
 .save v(vout)
-.tran 0.5n {ramp + 2.5u} 0 2n
+.options klu
+.tran 0.5n {ramp + 3u + hold} 0 2n
+.csparam entry={target - 0.035}
+.csparam hold={hold}
 
+* ends 0.5 us after VOUT first enters the window, because code 31 is the costliest code to simulate;
+* a light-load run outside the sign-off holds on past the first restart
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+stop when v(vout) > $&entry
 run
+let finish = time[length(time) - 1] + hold
+stop when time > $&finish
+resume
 wrdata startup.txt v(vout)
 .endc
 .end

@@ -32,7 +32,8 @@ cover over 0 5f
 cmid mid 0 5f
 cunder under 0 5f
 
-.tran 20n {3u+2*ttop}
+* the ramps move 0.5 mV a microsecond, so a 100 ns step resolves the trip to 0.05 mV
+.tran 100n {3u+2*ttop}
 .save v(vout) v(over) v(under)
 
 .control

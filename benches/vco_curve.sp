@@ -18,24 +18,28 @@ vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 0
 vboost boost 0 0
-vhalt halt 0 0
+* halt is high in reset, so every run starts from the halted pattern
+vhalt haltd 0 pwl(0 {vdd} 5n {vdd} 5.15n 0)
+rhalt haltd halt 300
 vrange rng 0 {vdd*range}
 
 xvco vsup 0 ib0 vctrl c0 c1 c2 c3 c4 boost halt rng p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 
-* sc_cell phase inputs
-cp0 p0 0 10f
-cp1 p1 0 10f
-cp2 p2 0 10f
-cp3 p3 0 10f
-cp4 p4 0 10f
-cp5 p5 0 10f
-cp6 p6 0 10f
-cp7 p7 0 10f
-cp8 p8 0 10f
-cp9 p9 0 10f
+* sc_cell phase inputs and wiring
+cp0 p0 0 25f
+cp1 p1 0 25f
+cp2 p2 0 25f
+cp3 p3 0 25f
+cp4 p4 0 25f
+cp5 p5 0 25f
+cp6 p6 0 25f
+cp7 p7 0 25f
+cp8 p8 0 25f
+cp9 p9 0 25f
 
-.ic v(xvco.r0)=0
+* gear integration, because trapezoidal ringing on the slow starved nodes
+* can fake a phase edge when the time step is long
+.options method=gear
 
 .control
 set num_threads=1
@@ -69,8 +73,8 @@ while code < 32
     let vl = vlevel[level]
     alter vctrl dc = $&vl
     let fg = fguess[level]
-    let tstop = 3.2/fg
-    let tmax = 0.02/fg
+    let tstop = 2.4/fg + 30n
+    let tmax = 0.04/fg
     let t1 = 0
     let t2 = 0
     let isup = 0
@@ -94,6 +98,9 @@ while code < 32
       if code = 0
         let iin_c0 = -1e6*isup
       end
+      if code = 8
+        let iin_c8 = -1e6*isup
+      end
       if code = 31
         let iin_c31 = -1e6*isup
       end
@@ -104,6 +111,7 @@ while code < 32
 end
 
 let code = 0
+let code300k = -1
 let overlap = 1e3
 let span = 1e3
 let stepmin = 1e3
@@ -112,9 +120,15 @@ while code < 32
   let fa = f[3*code]
   let fb = f[3*code + 1]
   let fc = f[3*code + 2]
-  echo "f_c$&code""_min_hz = $&fa"
-  echo "f_c$&code""_mid_hz = $&fb"
-  echo "f_c$&code""_max_hz = $&fc"
+  set cs = "$&code"
+  echo "f_c{$cs}_min_hz = $&fa"
+  echo "f_c{$cs}_mid_hz = $&fb"
+  echo "f_c{$cs}_max_hz = $&fc"
+  if code300k < 0
+    if fb >= 3e5*(0.25 + 0.75*rangelevel)
+      let code300k = code
+    end
+  end
   if fc/fa < span
     let span = fc/fa
   end
@@ -135,8 +149,12 @@ while code < 32
   let code = code + 1
 end
 echo "iin_c0_ua = $&iin_c0"
+echo "iin_c8_ua = $&iin_c8"
 echo "iin_c31_ua = $&iin_c31"
+echo "code_300khz = $&code300k"
 echo "overlap_min_pct = $&overlap"
+let spanall = f[93]/f[0]
+echo "code_span_min = $&spanall"
 echo "fine_span_min = $&span"
 echo "code_step_min = $&stepmin"
 echo "code_step_max = $&stepmax"

@@ -13,12 +13,12 @@ Xunder VIN GND ib_under vbot VOUT GND under window_comparator
 
 * fine loop
 Xdecide VIN GND vmid VOUT CLK decision decision_b strongarm
-Xpump VIN GND ib_pump pump_up pump_dn preset_mid boost vctrl rail_hi rail_lo charge_pump
+Xpump VIN GND ib_pump pump_up pump_dn gear preset_high preset_mid boost vctrl rail_hi rail_lo charge_pump
 
 * controller, kit cells
 Xctrl VIN GND CLK RST_N START_CODE0 START_CODE1 START_CODE2 START_CODE3 START_CODE4
 + over mid under decision rail_hi rail_lo
-+ halt code0 code1 code2 code3 code4 boost fast pump_up pump_dn preset_mid saicap_ctrl
++ halt code0 code1 code2 code3 code4 boost fast gear pump_up pump_dn preset_high preset_mid saicap_ctrl
 
 * oscillator and power stage
 Xvco VIN GND ib_vco vctrl code0 code1 code2 code3 code4 boost halt RANGE
@@ -47,6 +47,9 @@ Cunder under GND 5f
 Cdecision decision GND 5f
 Cboost boost GND 10f
 Cvctrl vctrl GND 10f
+Cgear gear GND 5f
+Cpreset_high preset_high GND 5f
+Cpreset_mid preset_mid GND 5f
 Ccode0 code0 GND 5f
 Ccode1 code1 GND 5f
 Ccode2 code2 GND 5f

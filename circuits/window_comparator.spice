@@ -6,14 +6,23 @@ XFI FASTB FAST GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XFP FASTB FAST VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * tail, 5 uA and 30 uA with fast
+* the tail and clamp-reference switches sit on the source side, so no drain node charged to VIN
+* is dumped onto TAIL or CG as FAST rises, which would trip OVER on entry
 XPT TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
-XPTF TAILF IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50
-XSTF TAIL FASTB TAILF VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTF TAILF FASTB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTF TAIL IB TAILF VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50
 
 * input pair, well on the common source
-* 60 um2 a device holds the pair to about 2 mV sigma, and lvt leaves tail headroom at 785 mV from 1.62 V
-XM1 DA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 OA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 60 um2 a side holds the pair to about 2 mV sigma, and lvt leaves tail headroom at 785 mV from 1.62 V
+* four fingers a side at W/L 3.75 keep gm up at 2.5 uA, and their shared drains keep OA light
+XM1A DA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM1B DA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM1C DA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM1D DA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM2A OA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM2B OA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM2C OA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
+XM2D OA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=1.09 as=1.63 pd=7.8 ps=11.7
 
 * mirror, five unit fingers a side
 XNA1 DA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,6 +36,21 @@ XNB3 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XNB4 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB5 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* clamp reference, a finger replica under a level shift
+* fast mode only doubles the replica current, because the 30 uA tail runs out of headroom at 1.62 V
+* and a replica above the starved fingers would hold OA over the trip
+XPR CG IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSRF CGF FASTB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRF CG IB CGF VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLS CG CG CX GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ one draw is enough, it only places the clamp
+XNX CX CX GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamp on OA and its twin on DA
+* one level-shift unit each, so at the trip both carry 1/16 of the replica current and the
+* twin's share, mirrored out of OA, cancels the clamp's
+XNC VIN CG OA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND VIN CG DA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * first inverter
 * the pull-down has a finger's W/L and the pull-up sources a finger's current,
 * so the inverter trips where the mirror balances at any temperature
@@ -35,7 +59,18 @@ XPSF O2F IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 XSSF O2 FASTB O2F VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3 O2 OA GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* output inverter
-XN4 OUT O2 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP4 OUT O2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* second stage
+* a pmos input turns on after a short fall of O2 from the rail, far sooner than a logic threshold
+XP5 O3 O2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN5 O3 CX GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output buffer
+XN6 O4 O3 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP6 O4 O3 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN7 O5 O4 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP7 O5 O4 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN8 O6 O5 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP8 O6 O5 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN4 OUT O6 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP4 OUT O6 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends

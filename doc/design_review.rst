@@ -96,15 +96,95 @@ Second review
    * - 14
      - Fast corner, 0.60 V, near 2 mA. One coarse step can take VOUT from a halt at Vtop to below Vbot before the fine loop corrects 1.5%, so the search restarts from code 31 without end.
      - serious
-     - Not built yet. The proposed fix gives every code two starting points about 1.12 apart, a high VCTRL preset first and mid-range after the next halt, checked in the model over a fine load sweep.
-     - The real-number model does not exist yet. Listed in ``signoff/pending``.
+     - Every code has two starting points 1.127 apart, a high VCTRL preset first and mid-range after the next halt (finding 21).
+     - The controller sequence bench (``high_to_mid_keeps_code``, ``high_preset_at_once``). The model's fine load sweep does not exist yet and is listed in ``signoff/pending``.
    * - 15
      - Fast corner, 2 mA step with code 31 loaded. OVER leaves its fast mode at the first halt while the array still runs near full scale, so the second overshoot reaches 75 to 85 mV.
      - serious
-     - Not built yet. The proposed fix keeps OVER fast until the converter has run about 16 clock cycles without a halt, and runs the step at several clock phases.
-     - ``step.excursion_mv`` at fast. Listed in ``signoff/pending``.
+     - OVER stays fast for 16 running clock cycles after a boost (finding 27). The step at a second clock phase is a make target outside CI.
+     - ``step.excursion_mv`` at fast and the sequence bench (``fast_for_16_running_cycles``). The second clock phase is listed in ``signoff/pending`` until its run is recorded.
    * - 16
      - Mean VOUT sits at Vmid plus the StrongARM offset. A 4 um2 input pair has 5.5 mV sigma, so three sigma moves VOUT by 16 mV with no row that sees it.
      - serious
      - The StrongARM takes its inputs through an always-biased preamplifier, which gives 1.60 mV offset sigma over 20 samples at slow and keeps its kickback off Vmid. A seeded mean-plus-three-sigma offset row on its block bench is not built yet.
      - ``benches/strongarm.sp`` (``offset_mv``, ``err_mv``) with ``--samples 20``. The sign-off row is listed in ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 0.75 V was repeated with the controller's nodes saved. The findings below come from that run and from the VCO and window comparator alone at tt. The rows under "Covered by" that name a block bench figure are printed by that deck at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Typical, code 19. A VCTRL step from 0.60 to 0.75 V moved the period from 129 to 99 ns with a time constant of about 1.5 us, and the fine loop swung VOUT 60 mV peak to peak at 2 mA.
+     - serious
+     - VCTRL trims the full-scale reference as a ratio, and no DAC node carries less than the output current. A VCTRL step settles with a time constant under 30 ns at codes 16 and above.
+     - ``benches/vco_settle.sp`` (``fine_tau_ns``), ``closed_loop.ripple_mv`` and ``closed_loop.window_margin_mv`` at 2 mA.
+   * - 18
+     - Typical, codes 31 to 29. Code steps first went the wrong way, took about 1 us to settle and were unequal (1.16 and 1.33).
+     - serious
+     - As for finding 17. A code step reaches within 3% in 30 ns with no wrong-way excursion beyond 1%.
+     - ``benches/vco_settle.sp`` (``code_settle_err_pct``, ``code_wrong_way_pct``) and ``step.excursion_mv``.
+   * - 19
+     - Typical. From 35 mV of overdrive the window comparators took 35 ns at 1 mV/ns on their bench and 40 to 58 ns in the loop, because the OTA output rested near ground.
+     - serious
+     - The OTA output is clamped near the inverter's trip on its idle side. UNDER must trip within 10 ns, OVER within 12 ns and MID within 20 ns at 1 mV/ns, OVER fast within 3 ns at 5 mV/ns.
+     - ``benches/comparator.sp`` delays at every corner, and the threshold rows for the clamp's trip shift.
+   * - 20
+     - Typical, 2 mA. Of two halts 213 ns apart only one stepped the code, because a slow OVER edge clocked the halt latch twice.
+     - serious
+     - Comparator output edges under 1 ns with no second crossing. Halts are counted in Gray code on the latched HALT, so two halts within one clock cycle both count and a glitch on OVER during a halt counts once.
+     - ``tests/logic/sequence_tb.sv`` (``two_halts_in_one_cycle``, ``glitch_counts_once``) on the RTL and on the synthesised cells, and ``benches/comparator.sp`` (``edge_ns``). The logic bench around the model does not exist yet.
+   * - 21
+     - At 0.3% a clock cycle the fine loop takes up only 4.6% of start error at 2 mA before VOUT leaves the window, while a coarse step leaves up to 20%.
+     - serious
+     - Each code has two presets (high at 1.127 times mid-range, then mid-range), so the search moves in sub-steps of 1.127. The pump has an acquisition gear of at least 3.3% a cycle at codes 16 and above until the decision first reverses.
+     - ``benches/charge_pump.sp`` (``acq_up_pct``, ``track_up_pct``), ``closed_loop`` at 2 mA at every corner, and the controller sequence bench (gears and presets). The model's fine load sweep does not exist yet.
+   * - 22
+     - Typical, 2 mA. The start point put VCTRL inside the high rail detector's range, so the loop first carried the code up.
+     - minor
+     - Fixed-load runs start at the mid-range preset of the code nearest the need. The start step fails if a rail detector is set there.
+     - ``closed_loop.start_vctrl_v`` and the start step's rail check. The model's settled point does not exist yet.
+   * - 23
+     - Code 31 ran at 143 MHz at tt and 199 MHz at fast, so the boost overshoot at fast grew to about 54 mV.
+     - serious
+     - Code 31 at fine minimum between 70 MHz at slow and 110 MHz at fast.
+     - ``benches/vco_curve.sp`` (``f_c31_min_hz``) at every corner and ``step.excursion_mv`` at fast.
+   * - 24
+     - Fast corner, 20 uA, 0.75 V. With codes 1.25 apart code 0 ran at 94 to 109 kHz, above the 95 kHz that the load needs, so VOUT sat high or ran in bursts.
+     - serious
+     - Codes 1.27 apart, fine range at least 1.47, no mid-range preset while the code is saturated.
+     - ``benches/vco_curve.sp`` (``f_c0_min_hz`` at fast), ``closed_loop.window_margin_mv`` at 20 uA and fast, and the sequence bench (``no_preset_railed_at_0``).
+   * - 25
+     - Fast corner, 20 uA. Below code 16 the VCO's settling allowed three ring periods (32 us), in which the tracking pump could rail and carry three times.
+     - serious
+     - Below code 16, VCTRL and code steps settle within one cell interval.
+     - ``benches/vco_settle.sp`` at a low code, both ranges.
+   * - 26
+     - Slow corner, 20 uA code to BOOST. A ring that reaches full current 25 ns after UNDER puts the low point at about 75 mV.
+     - serious
+     - BOOST bypasses the DAC and brings the ring to 90% of full-scale current within 6 ns from any code.
+     - ``benches/vco_settle.sp`` (``boost_ns``) from code 0 at fast and from the 20 uA code at slow, and ``step.excursion_mv``.
+   * - 27
+     - Fast corner, a 2 mA pulse of 100 ns. The halt that follows lasts about 3 us, OVER's fast mode ran out during it, and the restart near 106 MHz met the slow OVER (peak 69 to 94 mV).
+     - serious
+     - Only running cycles count toward the 16 cycles of fast mode, and after a boost the next sub-step is code 30 at mid-range.
+     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The load pulse in the model's sweep and as a recorded make target at fast does not exist yet.
+   * - 28
+     - The CPU time of the sign-off did not add up: about 215 CPU minutes in all, and 36 minutes for the fast 20 uA run alone.
+     - serious
+     - A budget of 200 CPU minutes in all and 30 minutes a run. KLU in every converter run, start-up ended 0.5 us after VOUT enters the window, and the second clock phase, the load pulse and start-up into 20 uA as make targets outside CI.
+     - The CPU record in ``doc/design_notes.md``.
+   * - 29
+     - The converter benches set one ring node low by an initial condition. Without it the ring left the reset point with several edges circulating, and a halt froze that mode.
+     - serious
+     - HALT and reset hold the ring in a pattern with exactly one edge to launch.
+     - ``benches/vco_halt.sp`` and every converter bench, none of which sets a ring node.

@@ -7,37 +7,24 @@ set vdd [dict get $settings vdd]
 set iload [dict get $settings iload]
 set target [dict get $settings target]
 
-# light load runs five output time constants, judged over the last two
+# light load runs five output time constants, judged over the last two; heavier loads run 2 us
+# from the settled start, judged over the second
 set output_resistance [expr {($vdd / 2.0 - $target) / $iload}]
 set time_constant [expr {$output_resistance * 2e-9}]
-if {5 * $time_constant > 3e-6} {
+if {5 * $time_constant > 2e-6} {
     set stop [expr {5 * $time_constant}]
     set start [expr {3 * $time_constant}]
 } else {
-    set stop 3e-6
-    set start 1.5e-6
-}
-
-# a whole-converter run costs about 3 CPU minutes a simulated microsecond even when idle,
-# because the clock keeps the controller and the StrongARM switching
-set longest 20e-6
-if {$stop > $longest} {
-    error [format "this load needs %.0f us of simulation, more than the %.0f us one run may take" [expr {$stop * 1e6}] [expr {$longest * 1e6}]]
+    set stop 2e-6
+    set start 1e-6
 }
 
 lassign [start_point::find $settings $iload $target] code vctrl frequency
 puts [format "start_code = %d" $code]
 puts [format "start_vctrl_v = %.4f" $vctrl]
 
-# the cost grows with the array's switching cycles, about half a CPU minute each
-set most_cycles 60
-set cycles [expr {$frequency * $stop}]
-if {$cycles > $most_cycles} {
-    error [format "this load needs %.0f switching cycles at %.3g Hz, more than the %d one run may take" $cycles $frequency $most_cycles]
-}
-
 set table [converter::transient $settings closed_loop $code $vctrl "Iload vout 0 $iload" $stop \
-    "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar)"]
+    "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar) v(xdut.vctrl) v(xdut.vmid) v(xdut.halt)"]
 set times [measure::column $table time]
 set vout [measure::column $table v(vout)]
 

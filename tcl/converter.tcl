@@ -96,13 +96,14 @@ Xdut vin 0 vout vref ibias clk rst_n range @BITS@ saicap
 }
 
 # whole converter from a start code and VCTRL with the given loads; returns the recorded table
-proc converter::transient {settings name code vctrl loads stop vectors} {
+proc converter::transient {settings name code vctrl loads stop vectors {longest_step 2n}} {
     set target [dict get $settings target]
     set body [bench $settings $code [expr {$target > 0.675}]]
     append body "$loads
-.ic v(vout)=$target v(xdut.vctrl)=$vctrl v(xdut.xvco.r0)=0
+.ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.options klu
 .save $vectors
-.tran 0.5n $stop 0 2n
+.tran 0.5n $stop 0 $longest_step
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-# start code and VCTRL for a fixed-load run, from block runs at the same corner and the plan's equations:
+# start code and VCTRL for a fixed-load run, from block runs at the same corner:
 # R_out(f) = R_FSL + 1/(4 C f) and I_load = (VIN/2 - VOUT) / R_out
 namespace eval start_point {}
 
@@ -31,48 +31,79 @@ Xarray vin 0 vout p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 halt sc_array
     converter::value $found delivered
 }
 
-# vco frequencies for a list of code and VCTRL pairs, in one run
+# VCTRL at the mid-range and high presets, from the charge pump alone
+proc start_point::presets {settings} {
+    set vdd [dict get $settings vdd]
+    set body "
+.include $::converter::root/circuits/bias.spice
+.include $::converter::root/circuits/charge_pump.spice
+Vsupply vin 0 $vdd
+Ibias vin ibias 2u
+Xbias vin 0 ibias ib0 ib1 ib2 ib3 ib4 bias
+Vmid mid_source 0 pwl(0 $vdd 300n $vdd 300.15n 0)
+Rmid mid_source preset_mid 300
+Vhigh high_source 0 pwl(0 0 400n 0 400.15n $vdd)
+Rhigh high_source preset_high 300
+Xpump vin 0 ib4 0 0 0 preset_high preset_mid 0 vctrl rail_hi rail_lo charge_pump
+.options method=gear
+.tran 1n 700n
+.meas tran mid_level avg v(vctrl) from=250n to=300n
+.meas tran high_level avg v(vctrl) from=650n to=700n
+"
+    set found [converter::values [converter::simulate $settings presets $body]]
+    list [converter::value $found mid_level] [converter::value $found high_level]
+}
+
+# vco frequency for a list of code and VCTRL pairs, with the rail detectors' flags, in one run
 proc start_point::vco_frequencies {settings points range_level} {
     set vdd [dict get $settings vdd]
     set body "
 .include $::converter::root/circuits/bias.spice
+.include $::converter::root/circuits/charge_pump.spice
+.include $::converter::root/circuits/vco.spice
 Vsupply vin 0 $vdd
 Ibias vin ibias 2u
 Xbias vin 0 ibias ib0 ib1 ib2 ib3 ib4 bias
-Vctrl vctrl 0 0.7
-Vboost boost 0 0
-Vhalt halt 0 0
+Vctrl control 0 0.7
+Rctrl control vctrl 1k
+Xpump vin 0 ib4 0 0 0 0 0 0 vctrl rail_hi rail_lo charge_pump
 Vrange range 0 [expr {$range_level ? $vdd : 0}]
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 0
 Vc4 c4 0 0
-Xvco vin 0 ib3 vctrl c0 c1 c2 c3 c4 boost halt range p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
+Vhalt halt_source 0 pwl(0 $vdd 5n $vdd 5.15n 0)
+Rhalt halt_source halt 300
+Xvco vin 0 ib3 vctrl c0 c1 c2 c3 c4 0 halt range p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vco
 "
-    for {set phase 0} {$phase < 10} {incr phase} { append body "Cp$phase p$phase 0 20f\n" }
-    append body ".ic v(xvco.r0)=0\n.control\nsave v(p0)\n"
+    for {set phase 0} {$phase < 10} {incr phase} { append body "Cp$phase p$phase 0 25f\n" }
+    append body ".options method=gear\n.control\nsave v(p0) v(rail_hi) v(rail_lo)\n"
     set index 0
     foreach {code vctrl} $points {
         for {set bit 0} {$bit < 5} {incr bit} {
             append body "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
         }
-        # a slow guess covers the slow corner; four periods are measured from the second rising edge
-        set guess [expr {40e6 * pow(1.25, $code - 31) * ($range_level ? 1.0 : 0.25)}]
         append body "alter vctrl dc = $vctrl\n"
-        append body "tran [expr {0.01 / $guess}] [expr {7.0 / $guess}]\n"
+        # a slow guess covers the slow corner; the ring starts from a halt, and one period is
+        # measured from the second rising edge
+        set guess [expr {60e6 * pow(1.27, $code - 31) * ($range_level ? 1.0 : 0.25)}]
+        append body "tran [expr {0.02 / $guess}] [expr {4.0 / $guess + 30e-9}]\n"
         append body "meas tran first_$index when v(p0)=[expr {$vdd / 2}] rise=2\n"
-        append body "meas tran last_$index when v(p0)=[expr {$vdd / 2}] rise=4\n"
+        append body "meas tran last_$index when v(p0)=[expr {$vdd / 2}] rise=3\n"
+        append body "meas tran high_$index max v(rail_hi) from=first_$index to=last_$index\n"
+        append body "meas tran low_$index max v(rail_lo) from=first_$index to=last_$index\n"
         append body "destroy\n"
         incr index
     }
     append body ".endc\n"
     set found [converter::values [converter::simulate $settings vco_[incr ::start_point::runs] $body]]
-    set frequencies {}
+    set rows {}
     for {set i 0} {$i < $index} {incr i} {
-        lappend frequencies [expr {2.0 / ([converter::value $found last_$i] - [converter::value $found first_$i])}]
+        lappend rows [expr {1.0 / ([converter::value $found last_$i] - [converter::value $found first_$i])}] \
+            [expr {[converter::value $found high_$i] > $vdd / 2 || [converter::value $found low_$i] > $vdd / 2}]
     }
-    return $frequencies
+    return $rows
 }
 
 proc start_point::find {settings iload target} {
@@ -97,47 +128,56 @@ proc start_point::find {settings iload target} {
     }
     puts stderr [format "array: R_FSL %.2f ohm, C %.1f pF, needs %.4g Hz" $fsl [expr {1e12 / (4 * $slope)}] $needed]
 
-    # vco: the code whose mid-range frequency lies nearest the need
-    set middle 0.7
-    # nine codes around the plan's curve, about 120 MHz at code 31 and 1.25 a code
-    set estimate [expr {round(31 + log($needed / (120e6 * ($range_level ? 1.0 : 0.25))) / log(1.25))}]
-    set first [expr {max(0, min(23, $estimate - 4))}]
+    # vco: the code whose mid-range preset lies nearest the need, from five codes around the curve
+    # of about 110 MHz at code 31 and 1.27 a code
+    lassign [presets $settings] mid_level high_level
+    set estimate [expr {round(31 + log($needed / (110e6 * ($range_level ? 1.0 : 0.25))) / log(1.27))}]
+    set first [expr {max(0, min(27, $estimate - 2))}]
     set points {}
-    for {set candidate $first} {$candidate < $first + 9} {incr candidate} { lappend points $candidate $middle }
-    set curve [vco_frequencies $settings $points $range_level]
+    for {set candidate $first} {$candidate < $first + 5} {incr candidate} { lappend points $candidate $mid_level }
     set best {}
-    foreach {candidate ignored} $points frequency $curve {
+    set frequencies {}
+    foreach {candidate ignored} $points {frequency railed} [vco_frequencies $settings $points $range_level] {
+        lappend frequencies $frequency
         set distance [expr {abs(log($frequency / $needed))}]
         if {$best eq "" || $distance < $best} {
             set best $distance
             set code $candidate
         }
     }
-    if {($code == $first && $first > 0) || ($code == $first + 8 && $code < 31)} {
-        error "the needed frequency $needed Hz lies outside codes $first to [expr {$first + 8}] at mid-range"
+    if {($needed < [lindex $frequencies 0] / 1.127 && $first > 0) || ($needed > [lindex $frequencies end] * 1.127 && $first + 4 < 31)} {
+        error "the needed frequency $needed Hz lies outside codes $first to [expr {$first + 4}] at mid-range"
     }
 
-    # fine control: interpolate log frequency against VCTRL over the fine range
-    set levels {0.45 0.55 0.65 0.75 0.85 0.95}
+    # fine control: log frequency against VCTRL at that code, one preset spacing either side of mid-range
+    set spacing [expr {$high_level - $mid_level}]
+    set levels {}
     set points {}
-    foreach level $levels { lappend points $code $level }
+    foreach multiple {-1 0 1} {
+        set level [expr {$mid_level + $multiple * $spacing}]
+        lappend levels $level
+        lappend points $code $level
+    }
     set logs {}
-    foreach frequency [vco_frequencies $settings $points $range_level] { lappend logs [expr {log($frequency)}] }
+    set flags {}
+    foreach {frequency railed} [vco_frequencies $settings $points $range_level] {
+        lappend logs [expr {log($frequency)}]
+        lappend flags $railed
+    }
     set goal [expr {log($needed)}]
-    if {$goal <= [lindex $logs 0]} {
-        set vctrl [lindex $levels 0]
-    } elseif {$goal >= [lindex $logs end]} {
-        set vctrl [lindex $levels end]
-    } else {
-        for {set i 1} {$i < [llength $levels]} {incr i} {
-            lassign [lrange $logs $i-1 $i] l0 l1
-            lassign [lrange $levels $i-1 $i] v0 v1
-            if {$goal <= $l1 && $l1 > $l0} {
-                set vctrl [expr {$v0 + ($v1 - $v0) * ($goal - $l0) / ($l1 - $l0)}]
-                break
+    set vctrl {}
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        lassign [lrange $logs $i-1 $i] l0 l1
+        lassign [lrange $levels $i-1 $i] v0 v1
+        if {$l1 > $l0 && $goal >= $l0 && $goal <= $l1} {
+            set vctrl [expr {$v0 + ($v1 - $v0) * ($goal - $l0) / ($l1 - $l0)}]
+            if {[lindex $flags $i-1] || [lindex $flags $i]} {
+                error [format "VCTRL %.3f V for %.4g Hz at code %d lies at a rail detector's threshold" $vctrl $needed $code]
             }
+            break
         }
     }
-    puts stderr [format "vco: code %d, VCTRL %.3f V for %.4g Hz" $code $vctrl $needed]
+    if {$vctrl eq ""} { error [format "code %d does not reach %.4g Hz within one preset spacing of mid-range" $code $needed] }
+    puts stderr [format "vco: code %d, VCTRL %.3f V for %.4g Hz (presets %.3f and %.3f V)" $code $vctrl $needed $mid_level $high_level]
     list $code $vctrl $needed
 }

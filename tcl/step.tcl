@@ -12,9 +12,12 @@ set edge 10e-9
 lassign [start_point::find $settings $light $target] code vctrl
 puts [format "start_code = %d" $code]
 
+# a second clock phase, as a fraction of the 100 ns cycle, runs outside the sign-off
+set phase [expr {[info exists ::env(SIGNOFF_PHASE)] ? $::env(SIGNOFF_PHASE) : 0.0}]
+
 # a halt at light load lasts 35 mV x 2 nF / 20 uA, about 3.5 us, so the second step lands
 # in the third halt after the step back, 1.5 us into it
-set step_up 0.3e-6
+set step_up [expr {0.3e-6 + $phase * 100e-9}]
 set step_down [expr {$step_up + 2.0e-6}]
 set halt_step [expr {$step_down + 8.9e-6}]
 set stop [expr {$halt_step + 1.5e-6}]

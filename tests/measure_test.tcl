@@ -1,7 +1,3 @@
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {} -singleproc 1
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 set cases [file join $root tests cases]
@@ -143,9 +139,3 @@ test table-short-row "a short row fails" -body {
 test table-no-column "a missing column fails" -body {
     measure::column [measure::read_table [file join $cases wave_good.txt]] v(vref)
 } -returnCodes error -match glob -result "*no column*"
-
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]

@@ -5,7 +5,7 @@ module reset_tb;
   logic       rst_n = 1'b1;
   logic [4:0] start_code;
   logic       over, mid, under, decision, rail_hi, rail_lo;
-  logic       halt, boost, fast, pump_up, pump_dn, preset_mid;
+  logic       halt, boost, fast, gear, pump_up, pump_dn, preset_high, preset_mid;
   logic [4:0] dac_code;
   integer     unknowns = 0;
   integer     pattern;
@@ -15,8 +15,8 @@ module reset_tb;
   always #50 clk = ~clk;
 
   task automatic count_unknowns(input string where);
-    logic [15:0] outputs;
-    outputs = {halt, dac_code, boost, fast, pump_up, pump_dn, preset_mid};
+    logic [17:0] outputs;
+    outputs = {halt, dac_code, boost, fast, gear, pump_up, pump_dn, preset_high, preset_mid};
     if ($isunknown(outputs)) begin
       unknowns++;
       $display("unknown output %b %s", outputs, where);

@@ -1,1 +1,0 @@
-.include /tmp/sax/

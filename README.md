@@ -1,6 +1,6 @@
 # Saicap
 
-Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY130. It runs from a 1.62 to 1.98 V rail (VIN) and regulates VOUT to 0.75 V or 0.60 V, selected by the static RANGE pin, for loads from 20 uA to 2 mA over -20 to 85 C. Ten 2:1 cells share 200 pF of MIM flying capacitance and switch on ten interleaved phases of a current-starved ring VCO. Regulation is hybrid. In steady state a StrongARM comparator on the 10 MHz bench clock pumps the VCO control voltage up or down once a cycle. Two continuous-time window comparators watch VOUT against Vtop and Vbot (target plus and minus 35 mV). An overshoot halts every switch and the ring at once, and switching restarts when a third comparator sees VOUT back at the target. An undershoot forces the full-scale VCO current. Each halt steps the five-bit coarse code down by one, and a railed fine loop carries the code one step toward the rail.
+Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY130. It runs from a 1.62 to 1.98 V rail (VIN) and regulates VOUT to 0.75 V or 0.60 V, selected by the static RANGE pin, for loads from 20 uA to 2 mA over -20 to 85 C. Ten 2:1 cells share 200 pF of MIM flying capacitance and switch on ten interleaved phases of a current-starved ring VCO. Regulation is hybrid. In steady state a StrongARM comparator on the 10 MHz bench clock pumps the VCO control voltage up or down once a cycle. Two continuous-time window comparators watch VOUT against Vtop and Vbot (target plus and minus 35 mV). An overshoot halts every switch and the ring at once, and switching restarts when a third comparator sees VOUT back at the target. An undershoot forces the full-scale VCO current. The search descends in sub-steps of 1.127, each code first at a high VCTRL preset and then at mid-range, one sub-step a halt, and the VCO sees the next sub-step from the moment the halt sets. After a restart the charge pump moves the frequency at least 3.3% a cycle until the StrongARM's decision first reverses, and 0.3% a cycle after it. A railed fine loop carries the code one step toward the rail.
 
 ```
    VREF   RANGE                                                      VIN

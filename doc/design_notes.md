@@ -40,7 +40,7 @@ A plain inverter after the five-transistor OTA trips where the OTA output reache
 
 ## Ring started in a harmonic mode
 
-In the first whole-converter runs (closed_loop at tt, 1 mA, 0.75 V) the VCO ran near 80 MHz at code 19, where its block bench (`tcl/start_point.tcl` block run) gave 8.5 MHz. The operating point under reset leaves every ring node near mid-rail, and the ring left that point with several edges circulating at once. A halt freezes such a pattern, so the mode survived every restart. The converter benches now set one ring node low in the initial conditions (`.ic v(xdut.xvco.r0)=0`), as the VCO's own benches do. The ring itself has no circuit that forces the fundamental mode, which a drawn design needs, and this is listed in `signoff/pending`.
+In the first whole-converter runs (closed_loop at tt, 1 mA, 0.75 V) the VCO ran near 80 MHz at code 19, where its block bench (`tcl/start_point.tcl` block run) gave 8.5 MHz. The operating point under reset leaves every ring node near mid-rail, and the ring left that point with several edges circulating at once. A halt freezes such a pattern, so the mode survived every restart. The converter benches then set one ring node low in the initial conditions (`.ic v(xdut.xvco.r0)=0`). The redesigned VCO holds the ring at 0 1 0 1 0 while HALT is high (a series switch and a force device on each stage), so exactly one edge is launched at every release, and no bench sets a ring node any more (`benches/vco_halt.sp`, `restart_period_ratio` 0.999 at tt, code 8).
 
 ## Reference source drop
 
@@ -56,16 +56,61 @@ The first preamplifier used res_xhigh_po loads, which lose their temperature coe
 
 ## Simulator tolerances and the fine loop
 
-The mean output at tt, 1 mA moved by 5 mV between runs that differed only in `reltol` (3e-3 against 1e-3) with a 5 ns maximum step. A StrongARM decision on a few millivolts is not resolved at a relative tolerance of 3e-3 on a 0.75 V node. The converter benches keep ngspice's default tolerances and cap the step at 2 ns, which agreed within 0.5 mV with a 1 ns cap over the same 1.5 us (about 3 CPU minutes a simulated microsecond).
+The mean output at tt, 1 mA moved by 5 mV between runs that differed only in `reltol` (3e-3 against 1e-3) with a 5 ns maximum step. A StrongARM decision on a few millivolts is not resolved at a relative tolerance of 3e-3 on a 0.75 V node. The converter benches keep ngspice's default tolerances and cap the step at 2 ns, which agreed within 0.5 mV with a 1 ns cap over the same 1.5 us.
 
 ## Coarse search does not settle at 2 mA
 
 At tt, 2 mA, 0.75 V the whole converter started 15% too strong, climbed to Vtop, and from there cycled through halts, a boost and the descent from code 31 without settling (`closed_loop` at tt, 2 mA in the sign-off run: ripple 130.0 mV, window margin -51.1 mV, mean error +8.48 mV). Three measured shortfalls add up. The window comparators take about 35 ns to respond, so every halt and boost comes late and each descent overshoots Vtop by up to 50 mV. The fine loop moves the frequency 0.3% a clock cycle and the VCO follows VCTRL only after about 1 us, so it cannot take up a 15% start error within the run. The fine loop therefore meets its window only where the start point is close, as at 1 mA. A standalone run of this point took 24 minutes 51 seconds of CPU for 3 us of simulation, against 9 minutes at 1 mA.
 
-## Runs too long for one bench
-
-The 20 uA points need five output time constants (75 us at tt, 120 us at fast). A whole-converter run costs about 3 CPU minutes a simulated microsecond even when the array is idle, because the clock keeps the 66 controller cells and the StrongARM switching. `tcl/closed_loop.tcl` therefore refuses any run longer than 20 us, and those points stay open. The cost of a fixed-load run also grows with the array's switching cycles, about half a CPU minute each at tt, so a run of more than 60 cycles is refused as well. This leaves out the slow corner at 1 mA (74 cycles at 24.7 MHz) and at 2 mA, 0.75 V (152 cycles). The start-up deck settles the 0.60 V range within 0.10 us of the ramp's end at every corner, but in the 0.75 V range code 31 switches the array at over 100 MHz and the run does not finish within the bench's 15 minutes.
-
 ## Controller missing from the deck benches
 
 The first full sign-off run could not simulate the start-up deck, because a deck takes every cell from its schematic and the controller had only its generated netlist configured. The controller's entry in `signoff/saicap.toml` now names the generated file (`build/ctrl/saicap_ctrl.spice`, from `make ctrl`) as its schematic as well.
+
+## VCO DAC rebuilt as a divider chain
+
+The first VCO attenuated its reference to a few nanoamperes and multiplied it back through six mirrors, so VCTRL and code steps took about 1 us to settle and code steps first went the wrong way. The new DAC starts from the fine stage's full-scale reference (ROOT), sets bit 0 and RANGE in the head, and divides in a chain with the smallest divisor first (10/6, 22/8, 29/4, 48/1), so no node carries less than three ring units of current. Five failures were met on the way.
+- Extra diode units switched through series switches gave ratios near 1.1 in place of 45, because narrow PMOS switches barely conduct near 1 V. The extra units' gates are switched instead, with a pull-off device, so no DC current flows through a switch.
+- Multi-bit code steps dipped the wrong way through charge sharing on floating drains. Gate switching and drain-side head switches brought the dip to 1 to 1.6%. Source-side head switches were slower (18% error at 30 ns) and were dropped.
+- Units at l = 0.25 um ran BN at 1.46 times BP at code 0 and shrank the span to 900. Units at l = 0.5 um bring it to 1.1.
+- The phase outputs double-edged at low codes, because the nanoampere tap node is kicked through the next stage's gate overlap. Each tap buffer is a starved inverter and a current-limited Schmitt trigger.
+- Trapezoidal integration faked edges on long steps, so the VCO benches use `.options method=gear`.
+
+At tt in the 0.75 V range (`benches/vco_curve.sp`, `benches/vco_settle.sp`) code 0 runs at 39.2 kHz and code 31 at 91.8 MHz at fine minimum, the code step lies between 1.217 and 1.346, the fine span is at least 1.68, a VCTRL step settles with a 24 ns time constant and BOOST reaches 90% of full scale in 1.1 ns. A code step at 19 and 20 is still 3.9% off after 30 ns with a 1.25% wrong-way dip, and in the 0.60 V range every settling figure is about four times slower, because the range divides the DAC's currents too. These are listed in `signoff/pending`.
+
+## Window comparator recovery from overdrive
+
+The OTA output is clamped about 140 mV below the inverter's trip on its idle side by one unit of a 16-to-1 level shift that sits on a replica of a mirror finger, so the clamp follows the trip over the corners. An identical device on the diode side returns the clamp's current at the trip through the mirror, which cancels the offset it would add. The inverter is followed by a PMOS-input stage and four minimum inverters for a sharp edge. Six failures were met.
+- Hysteresis taken from OUT acted only once OUT was near VIN less a threshold, so edges stayed slow, and in fast mode OUT latched high.
+- A cascode on the pair's drains put them near 1.15 V and pushed the pair into triode at the 565 mV common mode.
+- A clamp on the first inverter's output with a PMOS diode reference reached 9 to 12 ns but tripped 2 to 6 mV early, because the clamp lowered the gain near balance.
+- A clamp ratio of 1/8 shifted the trip by -1.4 and +1.2 mV at fast and slow. The ratio of 1/16 keeps it within 0.65 mV.
+- A replica current of six times in fast mode starved the 30 uA tail at slow and the fast instance never tripped. The replica current now only doubles.
+- The fast-mode switches on the drain side dumped charge onto the tail when FAST rose, and OVER tripped falsely with 35 mV on its idle side. The first circuit did the same at tt and fast. The switches are on the source side now.
+
+`benches/comparator.sp` gives 15.3 to 19.1 ns from 35 mV of overdrive at 1 mV/ns over the three corners (35.2 ns before), 8.4 to 9.9 ns in fast mode at 5 mV/ns, edges of at most 0.13 ns with one crossing, trip shifts within 0.62 mV (1.09 mV in fast mode at fast, 0.60 V) and 7.3 uA a comparator. UNDER's 10 ns, OVER's 12 ns and fast mode's 3 ns are not met. The OTA output node (about 30 uS of pair transconductance into 35 fF) sets the delay, and every instance has the same 0.5 uA bias, within the 25 uA that all three may draw at light load. These are listed in `signoff/pending`. The threshold rows on the new comparator (40 samples at slow, both temperatures and ranges) gave 7.61 mV top and -6.70 mV bottom at worst.
+
+## Charge pump presets and gears
+
+The pump has a tracking unit and 16 acquisition units, each switched at its source with complementary dummies, and presets VCTRL with an 82-unit diode replica of the VCO's fine device, fed by switched PMOS units. Eight failures were met.
+- A replica gate tied to VCTRL bootstrapped VCTRL up by 0.5 V during a hold, through its floating source. The replica is diode-connected behind switches and idles near minimum on its own source.
+- The preset sources kicked IB by 30 to 55 mV through their gate capacitance. Short PMOS units and dummy capacitors on IB cancel it.
+- A copy of XLIM in the replica (328 units) kicked NREF by 10 mV at each preset and was dropped. The source counts (43 and 76 units) make up for it within 1% of the ratio at slow and fast.
+- Source switching of 13 acquisition units kicked the bias by 65 mV, and steering into the replica left UP 16% weak. Source switching with complementary dummies is used.
+- NMOS source switches starved at slow with the replica node at 0.79 V, so both presets gave the same ratio. PMOS switches take the inverted presets.
+- A preset to minimum through the replica took about 70 ns. A wide short diode, switched at both ends, takes it there in 12 to 14 ns.
+- Trapezoidal integration made the measured ratio ring, so the bench uses Gear integration, and a gmin of 1e-15 S, because the default would swamp the hold figure.
+- Rail thresholds taken from the pump bias put RAIL_HI above the top of the range. Loads are counted in NREF units.
+
+`benches/charge_pump.sp` gives ratios of 1.343, 1.510 and 1.002 at the three presets at tt (1.354, 1.523 and 1.002 at slow), 0.30% a pulse in tracking and 3.9 to 4.2% in acquisition at mid-range at every corner, RAIL_HI at a ratio of 1.70 and a droop of at most 0.021% over 5 us. After PRE_MIN, VCTRL rests 100 to 150 mV below the bottom of the fine range, so the first acquisition pulses after a boost do little.
+
+## Controller grown past its cell budget
+
+Counting halts in Gray code on the latched HALT (so two halts within one clock cycle both count), the two presets a code, the acquisition gear and OVER's 16 running cycles of fast mode took the first formulation of the new controller to 144 cells. The code and its preset flag kept as one up-down counter with a toggle network shared by the register and the DAC, the boost point kept as the code 31 high-preset state that descent never reaches, the fast-mode timer as a ripple counter and the gear as two flags (the decision has gone up, the decision has gone down) brought it to 110 cells and 1212 MOSFETs (`make ctrl`, `build/ctrl/stat.txt`), against the budget of 80 cells and 726 MOSFETs of the first controller. Alone at tt with the clock running, the 1430-MOSFET version took 77 s for 2 us against 33 s for the first controller. The overrun is listed in `signoff/pending`. `tests/logic/sequence_tb.sv` checks 32 sequences on the RTL and on the synthesised cells in Icarus (`make test`).
+
+## StrongARM offset over 40 samples
+
+With its preamplifier pair at 16/5 um, the StrongARM's offset on `benches/strongarm_offset.sp` at slow had a mean of 0.04 mV and a sigma of 1.99 mV over 40 samples, so mean plus three sigma was 6.01 mV against 6 mV. The pair is 32/5 um now, for a sigma of 1.77 mV and 5.36 mV at worst. Doubling the latch's input pair as well brought the sigma to 1.39 mV, but its kick on the preamplifier outputs made the 1 mV decisions of `benches/strongarm.sp` fail at fast, so it was not kept. With the larger pair the kick on a 70 kohm Vmid source is 0.69, 0.95 and 1.31 mV at slow, tt and fast, and a 1 mV decision takes at most 3.1 ns.
+
+## Threshold ramps at a 100 ns step
+
+The threshold deck ramps VOUT at 0.5 mV a microsecond, and a 20 ns maximum step cost 20 s a run. At slow, 85 C, 0.75 V a 100 ns step gave the same top error (0.200 mV) and a bottom error 0.02 mV away (-0.250 against -0.230 mV) in 6 s, so the deck uses 100 ns.
