@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below is a concrete failing case worked by hand against the plan and the kit's models. The fix column gives the change carried into the design, and the last column names the bench and figure that shows it. A run that does not exist yet is named as such, and its row stays in ``signoff/pending``.
+The architecture was reviewed before any circuit was drawn. Each finding below is a concrete failing case worked by hand against the architecture and the kit's models. The fix column gives the change carried into the design, and the last column names the bench and figure that shows it. A run that does not exist yet is named as such, and its row stays in ``signoff/pending``.
 
-Plan review
------------
+Architecture review
+-------------------
 
 .. list-table::
    :header-rows: 1

@@ -28,6 +28,9 @@ set table [converter::transient $settings closed_loop $code $vctrl "Iload vout 0
 set times [measure::column $table time]
 set vout [measure::column $table v(vout)]
 
+# the record ends at the stop time as printed, to seven digits
+set stop [lindex $times end]
+
 set mean [measure::mean $times $vout $start $stop]
 puts [format "vout_error_mv = %.3f" [expr {1000 * ($mean - $target)}]]
 puts [format "ripple_mv = %.3f" [expr {1000 * [measure::ripple $times $vout $start $stop]}]]

@@ -149,20 +149,19 @@ proc start_point::find {settings iload target} {
         error "the needed frequency $needed Hz lies outside codes $first to [expr {$first + 4}] at mid-range"
     }
 
-    # fine control: log frequency against VCTRL at that code, one preset spacing either side of mid-range
+    # fine control: log frequency against VCTRL at that code, up to two preset spacings either side
+    # of mid-range, then one run at the chosen VCTRL to check it and the rail detectors
     set spacing [expr {$high_level - $mid_level}]
     set levels {}
     set points {}
-    foreach multiple {-1 0 1} {
+    foreach multiple {-2 -1 0 1 2} {
         set level [expr {$mid_level + $multiple * $spacing}]
         lappend levels $level
         lappend points $code $level
     }
     set logs {}
-    set flags {}
     foreach {frequency railed} [vco_frequencies $settings $points $range_level] {
         lappend logs [expr {log($frequency)}]
-        lappend flags $railed
     }
     set goal [expr {log($needed)}]
     set vctrl {}
@@ -171,13 +170,12 @@ proc start_point::find {settings iload target} {
         lassign [lrange $levels $i-1 $i] v0 v1
         if {$l1 > $l0 && $goal >= $l0 && $goal <= $l1} {
             set vctrl [expr {$v0 + ($v1 - $v0) * ($goal - $l0) / ($l1 - $l0)}]
-            if {[lindex $flags $i-1] || [lindex $flags $i]} {
-                error [format "VCTRL %.3f V for %.4g Hz at code %d lies at a rail detector's threshold" $vctrl $needed $code]
-            }
             break
         }
     }
-    if {$vctrl eq ""} { error [format "code %d does not reach %.4g Hz within one preset spacing of mid-range" $code $needed] }
-    puts stderr [format "vco: code %d, VCTRL %.3f V for %.4g Hz (presets %.3f and %.3f V)" $code $vctrl $needed $mid_level $high_level]
+    if {$vctrl eq ""} { error [format "code %d does not reach %.4g Hz within two preset spacings of mid-range" $code $needed] }
+    lassign [vco_frequencies $settings [list $code $vctrl] $range_level] frequency railed
+    if {$railed} { error [format "VCTRL %.3f V for %.4g Hz at code %d sets a rail detector" $vctrl $needed $code] }
+    puts stderr [format "vco: code %d, VCTRL %.3f V gives %.4g Hz for %.4g Hz (presets %.3f and %.3f V)" $code $vctrl $frequency $needed $mid_level $high_level]
     list $code $vctrl $needed
 }

@@ -24,27 +24,40 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 ## Results
 
-Every figure comes from the schematic at transistor level, since no block is drawn yet. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
-
-Figures come from `signoff run signoff/saicap.toml` as `.ci/run` calls it (verdict SIGNOFF OPEN), and from its per-run logs where a row was not judged as a whole.
+Every figure comes from the schematic at transistor level, since no block is drawn yet. Converter figures come from `signoff run signoff/saicap.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN), except where a run is named. Block figures come from `signoff run signoff/blocks.toml` in the same run (SIGNOFF OPEN). A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
-| function_typical | within 10 mV | +1.49 mV | tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | +1.49 mV at tt, +5.23 mV at fast | 1 mA, 0.75 V | open: slow not run (74 switching cycles, over the 60 a run may take) |
-| efficiency_1ma | at least 55% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | open: slow not run |
-| efficiency_1ma_stretch | at least 65% | 68.4% at tt, 64.4% at fast | 1 mA, 0.75 V | stretch, missed at fast |
-| vout_2ma | within 10 mV | +3.41 mV at tt and +7.89 mV at slow (0.60 V), +37.7 mV at fast (0.60 V), +8.48 mV at tt (0.75 V) | 2 mA | missed at fast, 0.60 V; slow, 0.75 V not run |
-| ripple_2ma | at most 15 mV | 130.0 mV at tt | 2 mA, 0.75 V | missed, the coarse search does not settle |
-| loop_stability | at least 10 mV | -51.1 mV at tt, 2 mA | 0.75 V | missed; 20 uA not run (30 to 120 us of simulation) |
-| load_step | at most 65 mV | no figure | step bench | open: no corner finishes within its 15 minutes |
-| startup | at most 2 us | 0.05 us at tt, 0.10 us at slow, 0.04 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs do not finish within their 15 minutes |
-| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 5.44 mV | slow, 85 C, 0.60 V | met |
-| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -7.59 mV | slow, 85 C, 0.75 V | met |
+| function_typical | within 10 mV | -6.21 mV | tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | -6.21 mV at tt, -17.8 mV at fast (closed_loop at fast, 1 mA, by `signoff sim`) | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
+| efficiency_1ma | at least 55% | 65.5% at tt, 60.7% at fast (same run) | 1 mA, 0.75 V | open: slow ends at 30 minutes |
+| efficiency_1ma_stretch | at least 65% | 65.5% at tt, 60.7% at fast | 1 mA, 0.75 V | stretch, missed at fast |
+| vout_2ma | within 10 mV | +0.59 mV at tt, -8.42 mV at fast (0.75 V); +12.4 mV at tt (`signoff sim`), +12.0 mV at fast, +14.2 mV at slow (0.60 V) | 2 mA | missed in the 0.60 V range; slow, 0.75 V ends at 30 minutes |
+| ripple_2ma | at most 15 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
+| ripple_2ma_stretch | at most 8 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
+| loop_stability | at least 10 mV | 30.8 mV at tt, 20.0 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
+| load_step | at most 65 mV | no figure | step bench | open: every corner ends at the bench's 15 minutes |
+| startup | at most 2 us | 0.039 us at tt, 0.067 us at slow, 0.035 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
+| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 7.61 mV | slow, -20 C, 0.75 V | met |
+| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -6.69 mV | slow, -20 C, 0.75 V | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
 | input_current_20ua, model_agreement, logic_bench, flow rows | | no figure | | open: the model, the logic bench and the flow are not built yet |
 
-One closed_loop run at tt, 2 mA, 0.75 V took 24 minutes 51 seconds of CPU alone on the machine (`signoff sim signoff/saicap.toml closed_loop --corner tt --at iload=2e-3 --at target=0.75`), and 26 minutes inside the full run; the same run at 1 mA took 9 minutes. The whole `.ci/run` took 41 minutes 30 seconds on 8 cores and 176 CPU minutes, over the plan's 160 CPU minutes, although the longest runs are refused or end at their time limits. On a 2-core machine it would need about 90 minutes. Every open row is listed with its reason in `signoff/pending`.
+The block configuration holds the budgets that the converter rows rest on.
+
+| Block row | Limit | Figure over tt, slow and fast | Status |
+|---|---|---|---|
+| ladder taps | within 0.5 mV | -0.09 to -0.02 mV, both ranges | met |
+| StrongARM offset | within 6 mV, mean and 3 sigma of 40 samples | 5.36 mV at slow | met |
+| comparator delays | UNDER 10 ns, OVER 12 ns, MID 20 ns at 1 mV/ns | 15.3 to 16.8, 15.5 to 19.1, under 20 ns | UNDER and OVER missed |
+| comparator fast mode | 3 ns at 5 mV/ns | 8.4 to 9.9 ns | missed |
+| comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | met at every corner | met |
+| comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V | fast mode missed |
+| charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.8 to 4.2%, 0.28 to 0.31%, met | met |
+| VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | met in part in the 0.75 V range, missed in the 0.60 V range | missed |
+| ladder-tap fault | caught | caught on the ladder_top row | met |
+
+The whole `.ci/run` took 1 hour 0 minutes 25 seconds on 8 cores and 229 CPU minutes, over the budget of 200 CPU minutes, although 12 of its converter runs end at their time limits. On a 2-core machine it would need close to two hours. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 
@@ -55,7 +68,7 @@ make typical     # the whole converter at tt, 1 mA, 0.75 V
 bash .ci/run     # packages, build, measurement tests, sign-off of every configuration, open items
 ```
 
-`make test` alone runs the measurement tests, whose last line reads `N passed, N failed`.
+`make test` alone runs the measurement tests and the controller's sequence bench on its RTL and its synthesised cells, and its last line reads `N passed, N failed`. `make recorded` runs the long cases outside CI (the load step at its second clock phase, a 100 ns load pulse and start-up into 20 uA).
 
 The project needs the `signoff` command, which runs every bench at every corner and holds each figure to the specification's limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 

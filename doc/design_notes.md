@@ -4,7 +4,7 @@ Each entry is a failure met while the converter was built, with its cause and th
 
 ## Controller over its cell budget
 
-The first controller mapped to 92 sky130_fd_sc_hd cells against the plan's 60. The coarse code was loaded from START_CODE through a clock-domain multiplexer, a separate boost flag chose code 31 in front of the DAC, and two adders made CODE - 1 and CODE + 1. The code register now takes code 31 from BOOST and START_CODE from RST_N through its own asynchronous set and reset, and a single toggle network steps the code up or down by one with saturation. The DAC reads the toggled value, so a pending step shows at once. This brought the count to 65 cells (`make ctrl`, `build/ctrl/stat.txt`), still 5 over the budget. The overrun is listed in `signoff/pending`.
+The first controller mapped to 92 sky130_fd_sc_hd cells against a budget of 60. The coarse code was loaded from START_CODE through a clock-domain multiplexer, a separate boost flag chose code 31 in front of the DAC, and two adders made CODE - 1 and CODE + 1. The code register now takes code 31 from BOOST and START_CODE from RST_N through its own asynchronous set and reset, and a single toggle network steps the code up or down by one with saturation. The DAC reads the toggled value, so a pending step shows at once. This brought the count to 65 cells (`make ctrl`, `build/ctrl/stat.txt`), still 5 over the budget. The overrun is listed in `signoff/pending`.
 
 ## Operating point lost the initial conditions
 
@@ -16,7 +16,7 @@ A whole-converter run started with VOUT at -0.59 V although the bench set it to 
 
 ## S1 too narrow at the slow corner
 
-The plan's 29 um PMOS for S1 measured 143 ohm at the slow corner. S1 is 55 um, for about 75 ohm (`benches/sc_rout.sp`).
+The first 29 um PMOS for S1 measured 143 ohm at the slow corner. S1 is 55 um, for about 75 ohm (`benches/sc_rout.sp`).
 
 ## Output capacitor wired backwards
 
@@ -44,7 +44,7 @@ In the first whole-converter runs (closed_loop at tt, 1 mA, 0.75 V) the VCO ran 
 
 ## Reference source drop
 
-With the reference fed through 1 kohm in the converter bench (closed_loop at tt, 1 mA), the ladder's 4.2 uA dropped 4.2 mV across it and Vmid sat 2.6 mV low. The plan's ladder draws about 1 uA, but settling within the start-up time forced a lower-resistance string (4.2 uA at tt). The bench now drives VREF through 10 ohm, which stands for a buffered reference.
+With the reference fed through 1 kohm in the converter bench (closed_loop at tt, 1 mA), the ladder's 4.2 uA dropped 4.2 mV across it and Vmid sat 2.6 mV low. The ladder was sized for about 1 uA, but settling within the start-up time forced a lower-resistance string (4.2 uA at tt). The bench now drives VREF through 10 ohm, which stands for a buffered reference.
 
 ## StrongARM kickback on Vmid
 
@@ -114,3 +114,27 @@ With its preamplifier pair at 16/5 um, the StrongARM's offset on `benches/strong
 ## Threshold ramps at a 100 ns step
 
 The threshold deck ramps VOUT at 0.5 mV a microsecond, and a 20 ns maximum step cost 20 s a run. At slow, 85 C, 0.75 V a 100 ns step gave the same top error (0.200 mV) and a bottom error 0.02 mV away (-0.250 against -0.230 mV) in 6 s, so the deck uses 100 ns.
+
+## Fixed-load start at the mid-range preset
+
+Started at the mid-range preset of the nearest code (closed_loop at tt, 1 mA, 0.75 V), the converter sat 8 mV below the target for the whole run (-8.13 mV over the second microsecond), because the nearest sub-step can leave 12.7% of frequency to take up. The start step now finds VCTRL for the needed frequency between the presets (three VCTRL levels one preset spacing apart at that code) and fails if a rail detector is set there. From that start the same run gives -5.88 mV with 8.3 mV of ripple. Its VCTRL record shows why the error remains. VCTRL starts at 0.717 V but reads 0.683 V 0.1 us later, because the reset presets it toward mid-range (0.693 V) and reset release enters the acquisition gear. VOUT starts at the target, so the first decision can go either way, and one acquisition step down is followed at once by the first reversal. The tracking gear then climbs back at 0.3% a cycle for the rest of the run (0.705 V at 1.9 us). The model's settled point, once it exists, will start the runs closer, but the reset preset and the first acquisition step follow every start from reset.
+
+## Acquisition gear misled by the bench's start
+
+At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703 V) VOUT lay 17.8 mV below the target over the settled interval. In the first 100 ns VOUT rose 10.7 mV above the target while VCTRL fell from 0.703 to 0.637 V, more than one preset spacing, and then climbed back at the tracking rate for the rest of the run. The flying capacitors start from the operating point with every switch open, where their voltage is not the half supply they hold in a halt, so the first cycles push VOUT up. The acquisition gear, active from reset release, takes three 4% steps down on that transient before the first reversal, and the tracking gear needs about 40 cycles to take them back. The fix, not yet run, is to start each cell's flying capacitor at half the supply, as a halt leaves it, so the first decisions see the settled output. The same start of the search for the needed VCTRL at one preset spacing either side of mid-range failed at three points (fast 1 mA, slow 2 mA at 0.75 V, tt 2 mA at 0.60 V), because VCTRL against frequency is not linear. The search now spans two preset spacings and checks the chosen VCTRL with one more run, which also reads the rail detectors.
+
+## Simulation cost
+
+The whole `.ci/run` on a clean clone took 1 hour 0 minutes 25 seconds on 8 cores and 229 CPU minutes (13722 s user, 129 s system), against a budget of 200 CPU minutes and 30 minutes a run. Twelve converter runs end at their time limits, so without the limits it would cost far more. The table gives the cost of each bench in that run, or in the named `signoff sim` run on the same machine. The transient is the whole-converter simulation alone, and the start step is the array, preset and VCO runs that find the start code and VCTRL (4 to 6 minutes a run).
+
+| Bench | Runs | Simulated | CPU a run |
+|---|---|---|---|
+| closed_loop, 1 mA | 3 | 2 us (2.4 us at fast) | tt: 583 s transient, about 14 min in all; fast: 522 s transient; slow: over 30 min |
+| closed_loop, 2 mA | 6 | 2 us | transient 519 to 1267 s (fast 0.60 V to tt 0.75 V), about 13 to 27 min in all; slow, 0.75 V: over 30 min |
+| closed_loop, 20 uA | 3 | five R_out C_out, 30 to 120 us | over 30 min at every corner |
+| step | 6 | about 13 us | over 15 min at every corner |
+| startup | 6 | until 0.5 us after entry | 0.60 V: 2 min 49 s at tt; 0.75 V: over 15 min at every corner |
+| thresholds | 160 | slow ramps | 6 s |
+| blocks.toml | 135 | block benches, 40 StrongARM samples, the ladder fault | 34 min in all, 6 min 52 s on 8 cores |
+
+With `.options klu` the first 0.3 us of closed_loop at tt, 1 mA took 78.6 s of analysis against 147.2 s with the default solver (554 and 576 accepted time points). Each run of the whole converter also spends about 2 minutes before its first time point, mostly in subcircuit and parameter expansion of the kit's device models, which every start-step run pays again. A transient costs 4.5 to 10 CPU minutes a simulated microsecond at 1 and 2 mA, two to three times the first circuit's figures, for three measured reasons: the controller grew from 726 to 1212 MOSFETs, the VCO needs about ten Newton iterations a time point on its own (Schmitt triggers and nanoampere nodes, `benches/vco_curve.sp`), and the gear and preset logic runs every cycle. The 10 ns maximum step while the array idles has not been compared against 2 ns at tt, so every run keeps 2 ns.
