@@ -28,15 +28,13 @@ signoff: ctrl
 	signoff run $(CONFIG)
 
 # runs outside CI, recorded in doc/design_notes.md with their CPU time, failures too
-RECORDED := benches/recorded.toml
-
 recorded: step-phase load-pulse startup-light
 
 step-phase: ctrl
 	for target in 0.75 0.6; do signoff sim $(CONFIG) step --corner fast --at target=$$target --at phase=0.5; done
 
 load-pulse: ctrl
-	for target in 0.75 0.6; do signoff sim $(RECORDED) pulse --corner fast --at target=$$target; done
+	for target in 0.75 0.6; do signoff sim $(CONFIG) step --corner fast --at target=$$target --at pulse=100; done
 
 startup-light: ctrl
 	for target in 0.75 0.6; do signoff sim $(CONFIG) startup --corner tt --at target=$$target --at load=20e-6 --at hold=6e-6; done
