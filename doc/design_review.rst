@@ -106,13 +106,13 @@ Second review
    * - 16
      - Mean VOUT sits at Vmid plus the StrongARM offset. A 4 um2 input pair has 5.5 mV sigma, so three sigma moves VOUT by 16 mV with no row that sees it.
      - serious
-     - The StrongARM takes its inputs through an always-biased preamplifier, which gives 1.60 mV offset sigma over 20 samples at slow and keeps its kickback off Vmid. A seeded mean-plus-three-sigma offset row on its block bench is not built yet.
-     - ``benches/strongarm.sp`` (``offset_mv``, ``err_mv``) with ``--samples 20``. The sign-off row is listed in ``signoff/pending``.
+     - The StrongARM takes its inputs through an always-biased preamplifier with a 32/5 um pair, which keeps its kickback off Vmid, and its offset has a row of its own within 6 mV.
+     - Row strongarm_offset of ``signoff/blocks.toml`` (``benches/strongarm_offset.sp``, mean plus three sigma of 40 samples at slow, 5.36 mV), and ``benches/strongarm.sp`` (``err_mv``, ``kick_mv``).
 
 Review of the first circuit
 ---------------------------
 
-The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 0.75 V was repeated with the controller's nodes saved. The findings below come from that run and from the VCO and window comparator alone at tt. The rows under "Covered by" that name a block bench figure are printed by that deck at tt, slow and fast.
+The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 0.75 V was repeated with the controller's nodes saved. The findings below come from that run and from the VCO and window comparator alone at tt. A block bench figure under "Covered by" is a row of ``signoff/blocks.toml``, judged at tt, slow and fast, except those of ``benches/vco_curve.sp`` and ``benches/vco_halt.sp``, which have been run at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Typical, codes 31 to 29. Code steps first went the wrong way, took about 1 us to settle and were unequal (1.16 and 1.33).
      - serious
      - As for finding 17. A code step reaches within 3% in 30 ns with no wrong-way excursion beyond 1%.
-     - ``benches/vco_settle.sp`` (``code_settle_err_pct``, ``code_wrong_way_pct``) and ``step.excursion_mv``.
+     - ``benches/vco_settle.sp`` (``code_settle_err_up_pct``, ``code_settle_err_down_pct``, ``code_wrong_way_up_pct``) and ``step.excursion_mv``.
    * - 19
      - Typical. From 35 mV of overdrive the window comparators took 35 ns at 1 mV/ns on their bench and 40 to 58 ns in the loop, because the OTA output rested near ground.
      - serious
@@ -157,12 +157,12 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Code 31 ran at 143 MHz at tt and 199 MHz at fast, so the boost overshoot at fast grew to about 54 mV.
      - serious
      - Code 31 at fine minimum between 70 MHz at slow and 110 MHz at fast.
-     - ``benches/vco_curve.sp`` (``f_c31_min_hz``) at every corner and ``step.excursion_mv`` at fast.
+     - ``benches/vco_curve.sp`` (``f_c31_min_hz``), run at tt only so far, and ``step.excursion_mv`` at fast.
    * - 24
      - Fast corner, 20 uA, 0.75 V. With codes 1.25 apart code 0 ran at 94 to 109 kHz, above the 95 kHz that the load needs, so VOUT sat high or ran in bursts.
      - serious
      - Codes 1.27 apart, fine range at least 1.47, no mid-range preset while the code is saturated.
-     - ``benches/vco_curve.sp`` (``f_c0_min_hz`` at fast), ``closed_loop.window_margin_mv`` at 20 uA and fast, and the sequence bench (``no_preset_railed_at_0``).
+     - ``benches/vco_curve.sp`` (``f_c0_min_hz``, not yet run at fast), ``closed_loop.window_margin_mv`` at 20 uA and fast, and the sequence bench (``no_preset_railed_at_0``).
    * - 25
      - Fast corner, 20 uA. Below code 16 the VCO's settling allowed three ring periods (32 us), in which the tracking pump could rail and carry three times.
      - serious

@@ -94,8 +94,8 @@ The project needs the `signoff` command, which runs every bench at every corner 
 | rtl/ | the controller in SystemVerilog |
 | tcl/ | controller synthesis and netlisting, the command benches, the waveform measurements |
 | benches/ | ngspice decks of the blocks and the deck benches of the sign-off |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
-| tests/ | tests of the measurement code and their inputs |
+| signoff/ | the sign-off configurations of the converter (`saicap.toml`) and of its blocks (`blocks.toml`), the locked limits and corners, and the open items |
+| tests/ | tests of the measurement code and their inputs, the controller's sequence and reset benches, and the planted faults |
 | doc/ | design review and design notes |
 
 The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd. `tcl/ctrl_spice.tcl` writes it as a SPICE subcircuit of the kit's cells (`build/ctrl/saicap_ctrl.spice`, generated and not committed), which the transistor runs simulate.
