@@ -29,10 +29,10 @@ Every figure comes from the schematic at transistor level, since no block is dra
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
 | function_typical | within 10 mV | -6.21 mV | tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | -6.21 mV at tt, -17.8 mV at fast (closed_loop at fast, 1 mA, by `signoff sim`) | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
-| efficiency_1ma | at least 55% | 65.5% at tt, 60.7% at fast (same run) | 1 mA, 0.75 V | open: slow ends at 30 minutes |
+| function | within 10 mV | -6.21 mV at tt, -17.8 mV at fast | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
+| efficiency_1ma | at least 55% | 65.5% at tt, 60.7% at fast | 1 mA, 0.75 V | open: slow ends at 30 minutes |
 | efficiency_1ma_stretch | at least 65% | 65.5% at tt, 60.7% at fast | 1 mA, 0.75 V | stretch, missed at fast |
-| vout_2ma | within 10 mV | +0.59 mV at tt, -8.42 mV at fast (0.75 V); +12.4 mV at tt (`signoff sim`), +12.0 mV at fast, +14.2 mV at slow (0.60 V) | 2 mA | missed in the 0.60 V range; slow, 0.75 V ends at 30 minutes |
+| vout_2ma | within 10 mV | +0.59 mV at tt, -8.42 mV at fast (0.75 V); +12.4 mV at tt, +12.0 mV at fast, +14.2 mV at slow (0.60 V) | 2 mA | missed in the 0.60 V range; slow, 0.75 V ends at 30 minutes |
 | ripple_2ma | at most 15 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
 | ripple_2ma_stretch | at most 8 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
 | loop_stability | at least 10 mV | 30.8 mV at tt, 20.0 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
