@@ -57,7 +57,7 @@ The block configuration holds the budgets that the converter rows rest on.
 | VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | met in part in the 0.75 V range, missed in the 0.60 V range | missed |
 | ladder-tap fault | caught | caught on the ladder_top row | met |
 
-The whole `.ci/run` took 1 hour 0 minutes 25 seconds on 8 cores and 229 CPU minutes, over the budget of 200 CPU minutes, although 12 of its converter runs end at their time limits. On a 2-core machine it would need close to two hours. The cost of each bench is recorded in `doc/design_notes.md`.
+The whole `.ci/run` took 1 hour 5 minutes 15 seconds on 8 cores and 260 CPU minutes, over the budget of 200 CPU minutes, although 12 of its converter runs end at their time limits. On a 2-core machine it would need close to two hours. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 

@@ -125,7 +125,7 @@ At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 1 hour 0 minutes 25 seconds on 8 cores and 229 CPU minutes (13722 s user, 129 s system), against a budget of 200 CPU minutes and 30 minutes a run. Twelve converter runs end at their time limits, so without the limits it would cost far more. The table gives the cost of each bench in that run, or in the named `signoff sim` run on the same machine. The transient is the whole-converter simulation alone, and the start step is the array, preset and VCO runs that find the start code and VCTRL (4 to 6 minutes a run).
+The whole `.ci/run` on a clean clone took 1 hour 5 minutes 15 seconds on 8 cores and 260 CPU minutes (15474 s user, 133 s system), against a budget of 200 CPU minutes and 30 minutes a run. Twelve converter runs end at their time limits, so without the limits it would cost far more. The table gives the cost of each bench in that run, or in the named `signoff sim` run on the same machine. The transient is the whole-converter simulation alone, and the start step is the array, preset and VCO runs that find the start code and VCTRL (4 to 6 minutes a run).
 
 | Bench | Runs | Simulated | CPU a run |
 |---|---|---|---|
