@@ -6,7 +6,7 @@ CTRL := build/ctrl/saicap_ctrl.spice
 
 .PHONY: all ctrl test typical signoff pending clean recorded step-phase load-pulse startup-light
 
-all: ctrl
+all: ctrl layout
 
 # controller, synthesised to kit cells and written as a SPICE subcircuit
 ctrl: $(CTRL)
@@ -19,6 +19,11 @@ $(CTRL): rtl/saicap_ctrl.sv tcl/synth_ctrl.tcl tcl/ctrl_spice.tcl
 # measurement code, and the controller's sequences on its RTL and its cells
 test: ctrl
 	tclsh tests/all.tcl
+
+# controller through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow: ctrl
+	tclsh tcl/flow.tcl
 
 # whole converter at typical, 1 mA, 0.75 V
 typical: ctrl
@@ -44,3 +49,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# core layout from the kit's device generators, into build/layout
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl

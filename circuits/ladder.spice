@@ -279,7 +279,4 @@ XCVBOTR VBOT VREF sky130_fd_pr__cap_mim_m3_1 w=20 l=27.890
 XCVBOTP VBOT PLATE sky130_fd_pr__cap_mim_m3_1 w=20 l=7.294
 XCVBOTG VBOT GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20.197
 
-* estimated wire load, bottom plates on VREF and PLATE
-CWVREF VREF GND 72f
-CWPLATE PLATE GND 18f
 .ends

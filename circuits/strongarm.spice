@@ -15,8 +15,11 @@ XBD PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * the 70 kohm vmid tap sees almost no kickback. The latch's own kick lands on AP and AN.
 * The gain is 5 to 6, and the wells are tied to the tail for headroom at slow.
 XPT PTAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAINP AN INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XAINN AP INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* each side is two halves of 16 um, crossed in the layout for a common centroid
+XAINP1 AN INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XAINP2 AN INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XAINN1 AP INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XAINN2 AP INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRAN AN GND GND sky130_fd_pr__res_high_po w=0.35 l=923 $ about 860 kohm, res_high_po because res_xhigh_po loses its temperature coefficient in ngspice
 XRAP AP GND GND sky130_fd_pr__res_high_po w=0.35 l=923
 

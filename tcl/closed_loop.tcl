@@ -23,8 +23,11 @@ lassign [start_point::find $settings $iload $target] code vctrl frequency
 puts [format "start_code = %d" $code]
 puts [format "start_vctrl_v = %.4f" $vctrl]
 
+# longest time step, 2 ns unless the bench is told otherwise
+set longest_step [expr {[info exists ::env(SIGNOFF_STEP)] ? $::env(SIGNOFF_STEP) : "2n"}]
+
 set table [converter::transient $settings closed_loop $code $vctrl "Iload vout 0 $iload" $stop \
-    "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar) v(xdut.vctrl) v(xdut.vmid) v(xdut.halt)"]
+    "v(vout) i(vsupply) i(vreference) i(vclock) v(clock_bar) v(xdut.vctrl) v(xdut.vmid) v(xdut.halt)" $longest_step]
 set times [measure::column $table time]
 set vout [measure::column $table v(vout)]
 

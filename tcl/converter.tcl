@@ -99,8 +99,17 @@ Xdut vin 0 vout vref ibias clk rst_n range @BITS@ saicap
 proc converter::transient {settings name code vctrl loads stop vectors {longest_step 2n}} {
     set target [dict get $settings target]
     set body [bench $settings $code [expr {$target > 0.675}]]
+
+    # Flying capacitors start at half the supply. Left open by the operating point, or settled on
+    # their restart phases, they moved VOUT by 10 to 18 mV at reset release and the acquisition
+    # gear overshot.
+    set charged {}
+    for {set cell 0} {$cell < 10} {incr cell} {
+        append charged " v(xdut.xarray.xcell$cell.top)=[expr {[dict get $settings vdd] / 2.0}] v(xdut.xarray.xcell$cell.bottom)=0"
+    }
     append body "$loads
 .ic v(vout)=$target v(xdut.vctrl)=$vctrl
+.ic$charged
 .options klu
 .save $vectors
 .tran 0.5n $stop 0 $longest_step
@@ -110,6 +119,7 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata $name.txt $vectors
+rusage totiter traniter tranpoints accept rejected totcputime
 .endc
 "
     simulate $settings $name $body

@@ -2,33 +2,25 @@
 # R_out(f) = R_FSL + 1/(4 C f) and I_load = (VIN/2 - VOUT) / R_out
 namespace eval start_point {}
 
-# array current into VOUT held at a voltage, with ideal phases at frequency f
+# array current into VOUT held at a voltage, from one cell on an ideal phase at frequency f;
+# with VOUT held, the ten cells carry the same mean current
 proc start_point::array_current {settings vout frequency} {
     set vdd [dict get $settings vdd]
     set period [expr {1.0 / $frequency}]
     set body "
-.include $::converter::root/circuits/sc_array.spice
 Vsupply vin 0 $vdd
 Vhalt halt 0 0
 Vout vout 0 $vout
-Xarray vin 0 vout p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 halt sc_array
-"
-    for {set phase 0} {$phase < 10} {incr phase} {
-        set delay [expr {($phase % 5) * $period / 10.0}]
-        lassign [expr {$phase < 5 ? [list 0 $vdd] : [list $vdd 0]}] low high
-        append body "Vp$phase drive$phase 0 pulse($low $high $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)\n"
-        append body "Rp$phase drive$phase p$phase 200\n"
-    }
-    set settle [expr {2 * $period}]
-    set stop [expr {4 * $period}]
-    append body "
+Vphase drive 0 pulse(0 $vdd 0 100p 100p [expr {$period / 2 - 100e-12}] $period)
+Rphase drive phase 200
+Xcell vin 0 vout phase halt sc_cell
 .save i(vout)
-.tran [expr {$period / 200}] $stop
-.meas tran delivered avg i(vout) from=$settle to=$stop
+.tran [expr {$period / 200}] [expr {4 * $period}]
+.meas tran delivered avg i(vout) from=[expr {2 * $period}] to=[expr {4 * $period}]
 "
     set found [converter::values [converter::simulate $settings array_[format %.0f $frequency] $body]]
     # current flows into the holding source
-    converter::value $found delivered
+    expr {10 * [converter::value $found delivered]}
 }
 
 # VCTRL at the mid-range and high presets, from the charge pump alone

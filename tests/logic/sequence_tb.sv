@@ -153,6 +153,17 @@ module sequence_tb;
     #5 check("no_boost_at_restart", boost === 1'b0);
     cycles(4);
 
+    // halts on eight consecutive clock cycles, from code 29 at its high preset to code 25 at its high preset
+    repeat (8) begin
+      @(negedge clk);
+      over = 1'b1;
+      #2 over = 1'b0;
+      #20 mid = 1'b1;
+      #2 mid = 1'b0;
+    end
+    cycles(3);
+    check("halts_on_consecutive_cycles", dac_code === 5'd25 && preset_high === 1'b0 && preset_mid === 1'b0);
+
     // saturation at 0: sub-steps down to code 0 at mid-range, then no further step and no preset
     repeat (70) begin
       halt_for(20);
@@ -174,6 +185,39 @@ module sequence_tb;
     cycles(3);
     check("saturates_at_31", dac_code === 5'd31 && preset_mid === 1'b0);
     rail_hi = 1'b0;
+
+    // the reversing pulse still pumps in acquisition, and tracking starts at the edge that ends it
+    halt_for(20);
+    cycles(4);
+    decision = 1'b1;
+    cycles(3);
+    decision = 1'b0;
+    @(negedge clk);
+    #2 check("acquisition_through_reversing_pulse", pump_dn === 1'b1 && gear === 1'b1);
+    @(posedge clk);
+    #2 check("tracking_from_edge_after_reversal", gear === 1'b0);
+
+    // a halt during a carry waits for the carry, then steps from the carried code
+    cycles(2);
+    rail_lo = 1'b1;
+    cycles(1);
+    rail_lo = 1'b0;
+    #10 over = 1'b1;
+    #2 over = 1'b0;
+    #3 check("carry_before_halt_step", dac_code === 5'd29 && preset_mid === 1'b1 && preset_high === 1'b0);
+    #10 mid = 1'b1;
+    #2 mid = 1'b0;
+    cycles(4);
+    check("halt_step_after_carry", dac_code === 5'd28);
+
+    // reset in operation loads the start code at once, with the clock running
+    start_code = 5'd11;
+    rst_n = 1'b0;
+    #5 check("reset_loads_start_code", dac_code === 5'd11 && halt === 1'b1 && preset_mid === 1'b1);
+    cycles(2);
+    rst_n = 1'b1;
+    cycles(2);
+    check("start_code_after_release", dac_code === 5'd11 && halt === 1'b0);
 
     $finish;
   end

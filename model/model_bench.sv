@@ -1,0 +1,221 @@
+`timescale 1ns / 1ps
+
+module model_bench #(
+    parameter real supply_voltage    = 0.0,
+    parameter real reference_voltage = 0.0,
+    parameter real top               = 0.0,
+    parameter real code_step         = 0.0,
+    parameter real low_top           = 0.0,
+    parameter real low_code_step     = 0.0,
+    parameter real vco_supply        = 0.0,
+    parameter real vco_charge        = 0.0,
+    parameter real fine_mid          = 0.0,
+    parameter real fine_high         = 0.0,
+    parameter real fine_top          = 0.0,
+    parameter real rail_low          = 0.0,
+    parameter real rail_high         = 0.0,
+    parameter real track_step        = 0.0,
+    parameter real acquire_step      = 0.0,
+    parameter real preset_time       = 0.0,
+    parameter real fsl               = 0.0,
+    parameter real flying            = 0.0,
+    parameter real output_cap        = 0.0,
+    parameter real edge_charge       = 0.0,
+    parameter real over_delay        = 0.0,
+    parameter real mid_delay         = 0.0,
+    parameter real under_delay       = 0.0,
+    parameter real fast_delay        = 0.0,
+    parameter real decision_delay    = 0.0,
+    parameter real over_supply       = 0.0,
+    parameter real mid_supply        = 0.0,
+    parameter real under_supply      = 0.0,
+    parameter real fast_supply       = 0.0,
+    parameter real strongarm_supply  = 0.0,
+    parameter real pump_supply       = 0.0,
+    parameter real logic_supply      = 0.0,
+    parameter real bias_supply       = 0.0,
+    parameter real ladder_supply     = 0.0,
+    parameter real reference_supply  = 0.0
+);
+
+  logic       clk = 1'b0, rst_n = 1'b1, range = 1'b1;
+  logic [4:0] start_code = 5'd31;
+  real        load = 0.0;
+  real        vout, fine, frequency, supply_charge, reference_current;
+  logic       halt, boost, fast;
+  logic [4:0] code;
+
+  saicap_model #(
+      .supply_voltage   (supply_voltage),
+      .reference_voltage(reference_voltage),
+      .top              (top),
+      .code_step        (code_step),
+      .low_top          (low_top),
+      .low_code_step    (low_code_step),
+      .vco_supply       (vco_supply),
+      .vco_charge       (vco_charge),
+      .fine_mid         (fine_mid),
+      .fine_high        (fine_high),
+      .fine_top         (fine_top),
+      .rail_low         (rail_low),
+      .rail_high        (rail_high),
+      .track_step       (track_step),
+      .acquire_step     (acquire_step),
+      .preset_time      (preset_time),
+      .fsl              (fsl),
+      .flying           (flying),
+      .output_cap       (output_cap),
+      .edge_charge      (edge_charge),
+      .over_delay       (over_delay),
+      .mid_delay        (mid_delay),
+      .under_delay      (under_delay),
+      .fast_delay       (fast_delay),
+      .decision_delay   (decision_delay),
+      .over_supply      (over_supply),
+      .mid_supply       (mid_supply),
+      .under_supply     (under_supply),
+      .fast_supply      (fast_supply),
+      .strongarm_supply (strongarm_supply),
+      .pump_supply      (pump_supply),
+      .logic_supply     (logic_supply),
+      .bias_supply      (bias_supply),
+      .ladder_supply    (ladder_supply),
+      .reference_supply (reference_supply)
+  ) dut (
+      .*
+  );
+
+  always #50 clk = ~clk;
+
+  // the last preset the controller applied, which names the sub-step that the search stopped at
+  logic high_preset = 1'b0;
+  always @(dut.preset_high or dut.preset_mid or boost) begin
+    #0.05;
+    if (boost || dut.preset_mid) high_preset = 1'b0;
+    else if (dut.preset_high) high_preset = 1'b1;
+  end
+
+  // halts and boosts, for the quiet interval that counts as settled
+  real upset = 0.0;
+  always @(posedge halt or posedge boost) upset = $realtime;
+
+  // averages over a window, taken at every step of the model
+  logic measuring = 1'b0;
+  real  sum, lowest, highest, started, last_tick, charge_start;
+  always @(dut.tick) begin
+    if (measuring) begin
+      sum = sum + vout * ($realtime - last_tick);
+      if (vout < lowest) lowest = vout;
+      if (vout > highest) highest = vout;
+    end
+    last_tick = $realtime;
+  end
+
+  real target, settle_limit;
+  real mean, ripple, input_current, efficiency;
+  logic settled;
+
+  // Wait until neither a halt nor a boost has come for six output time constants (at least
+  // 3 us), then average over windows of four (at least 2 us) until two in a row agree within
+  // 1 mV, because the tracking gear can take tens of cycles to take up a sub-step's error. A halt
+  // or boost in a window starts the wait again.
+  task automatic hold_and_measure(output logic quiet);
+    real constant, quiet_ns, window_ns, deadline, previous;
+    constant  = (supply_voltage / 2.0 - target) * output_cap / load;
+    quiet_ns  = 1e9 * (6.0 * constant > 3e-6 ? 6.0 * constant : 3e-6);
+    window_ns = 1e9 * (4.0 * constant > 2e-6 ? 4.0 * constant : 2e-6);
+    deadline  = $realtime + settle_limit * 1e9;
+    quiet     = 1'b0;
+    previous  = 1.0;
+    while (!quiet && $realtime < deadline) begin
+      if ($realtime - upset < quiet_ns) begin
+        #(quiet_ns - ($realtime - upset) + 1.0);
+        previous = 1.0;
+      end else begin
+        sum          = 0.0;
+        lowest       = vout;
+        highest      = vout;
+        started      = $realtime;
+        charge_start = supply_charge;
+        measuring    = 1'b1;
+        #(window_ns);
+        measuring = 1'b0;
+        mean      = sum / ($realtime - started);
+        quiet     = upset < started && mean - previous < 1e-3 && previous - mean < 1e-3;
+        previous  = mean;
+      end
+    end
+    ripple        = highest - lowest;
+    input_current = (supply_charge - charge_start) / (($realtime - started) * 1e-9);
+    efficiency    = mean * load / (supply_voltage * input_current + reference_voltage * reference_current);
+  endtask
+
+  // reset at START_CODE with no load, then VOUT at the target as a start-up leaves it, and the
+  // load at release
+  task automatic power_up;
+    real amperes;
+    amperes = load;
+    load    = 0.0;
+    rst_n   = 1'b0;
+    #200;
+    dut.set_output(target);
+    #50;
+    load  = amperes;
+    rst_n = 1'b1;
+  endtask
+
+  string scenario, table_path;
+  int    file, points, unsettled;
+  real   light, heavy;
+
+  initial begin
+    if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "model_bench: no +scenario");
+    if (!$value$plusargs("target=%f", target)) $fatal(1, "model_bench: no +target");
+    if (!$value$plusargs("limit=%f", settle_limit)) settle_limit = 3e-3;
+    range = target > 0.675;
+    #1;
+
+    if (scenario == "settle") begin
+      if (!$value$plusargs("load=%f", load)) $fatal(1, "model_bench: no +load");
+      power_up();
+      hold_and_measure(settled);
+      $display("settled = %0d", settled);
+      $display("code = %0d", code);
+      $display("high_preset = %0d", high_preset);
+      $display("fine = %.5f", fine);
+      $display("frequency_hz = %.5g", frequency);
+      $display("vout_error_mv = %.3f", 1e3 * (mean - target));
+      $display("ripple_mv = %.3f", 1e3 * ripple);
+      $display("iin_ua = %.3f", 1e6 * input_current);
+      $display("efficiency_pct = %.3f", 100.0 * efficiency);
+      $display("settled_at_us = %.3f", $realtime * 1e-3);
+    end
+
+    // the load falls in 40 geometric steps, each point from the one before
+    else if (scenario == "sweep") begin
+      if (!$value$plusargs("table=%s", table_path)) $fatal(1, "model_bench: no +table");
+      if (!$value$plusargs("points=%d", points)) points = 40;
+      heavy = 2e-3;
+      light = 20e-6;
+      file  = $fopen(table_path, "w");
+      if (file == 0) $fatal(1, "model_bench: cannot write %s", table_path);
+      $fdisplay(file, "load_ua,vout_error_mv,ripple_mv,efficiency_pct,iin_ua,code,high_preset,fine,settled");
+      load = heavy;
+      power_up();
+      unsettled = 0;
+      for (int point = 0; point < points; point++) begin
+        load = heavy * (light / heavy) ** (real'(point) / (points - 1));
+        hold_and_measure(settled);
+        if (!settled) unsettled++;
+        $fdisplay(file, "%.3f,%.3f,%.3f,%.3f,%.3f,%0d,%0d,%.5f,%0d", 1e6 * load, 1e3 * (mean - target), 1e3 * ripple,
+                  100.0 * efficiency, 1e6 * input_current, code, high_preset, fine, settled);
+      end
+      $fclose(file);
+      $display("sweep_points = %0d", points);
+      $display("sweep_unsettled = %0d", unsettled);
+    end
+    else $fatal(1, "model_bench: unknown scenario %s", scenario);
+    $finish;
+  end
+
+endmodule
