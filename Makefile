@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/saicap.toml
 CTRL := build/ctrl/saicap_ctrl.spice
 
-.PHONY: all ctrl test typical signoff pending clean recorded step-phase load-pulse startup-light
+.PHONY: all ctrl test typical signoff pending clean recorded step-phase load-pulse startup-light plots
 
 all: ctrl layout
 
@@ -43,6 +43,10 @@ load-pulse: ctrl
 
 startup-light: ctrl
 	for target in 0.75 0.6; do signoff sim $(CONFIG) startup --corner tt --at target=$$target --at load=20e-6 --at hold=6e-6; done
+
+# datasheet plots from the last sign-off run and the drawn core, outside CI (needs matplotlib)
+plots: layout
+	python3 doc/plots.py build/signoff/saicap
 
 pending:
 	@cat signoff/pending

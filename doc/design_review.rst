@@ -19,12 +19,12 @@ Architecture review
      - Slow corner, 0.75 V, 1 mA at code 31. Only a halt stepped the code down, so a code too strong to reach Vtop settled at about 0.783 V with the fine loop railed.
      - serious
      - A railed fine loop carries the code one step toward the rail and presets VCTRL to mid-range (``rail_hi`` and ``rail_lo`` from the charge pump, ``carry_up`` and ``carry_down`` in the controller).
-     - ``closed_loop.vout_error_mv`` at every corner (rows function and vout_2ma). The logic bench carry cases do not exist yet.
+     - ``closed_loop.vout_error_mv`` at every corner (rows function and vout_2ma). The logic bench cases ``carry_up`` and ``carry_down`` (row logic_bench).
    * - 2
      - Typical, 20 uA after a step back. An armed flag left over from regulation turned the first restart into a full-scale boost, and the search cycled between code 31 and low codes.
      - serious
      - No armed flag. Switching restarts when VOUT falls to Vmid (third comparator instance, MID), so UNDER is low at every restart and BOOST is UNDER while running.
-     - ``closed_loop.window_margin_mv`` at 20 uA (row loop_stability). The logic bench case "no boost at any restart" does not exist yet.
+     - ``closed_loop.window_margin_mv`` at 20 uA (row loop_stability). The logic bench case ``no_boost_at_restart`` (row logic_bench).
    * - 3
      - Fast corner, step back to light load. HALT stopped one ring stage, so edges in flight kept charging VOUT, up to +113 mV.
      - serious
@@ -34,12 +34,12 @@ Architecture review
      - Fast corner, 0.75 V. A 2 mA step during a light-load halt was caught only by a four-cycle timeout, and VOUT reached -105 mV.
      - serious
      - Restart at Vmid and boost on any undershoot while running, with no timeout.
-     - ``step.halt_step_excursion_mv``. The logic bench case does not exist yet.
+     - ``step.halt_step_excursion_mv``, and the logic bench case ``load_step_in_halt`` (row logic_bench).
    * - 5
      - Typical, 20 uA. The timeout fired before the first cell edge after a restart, so the converter never regulated at light load.
      - serious
      - As for finding 4. The restart at Vmid leaves 35 mV for the first edge.
-     - ``closed_loop.window_margin_mv`` at 20 uA. The logic bench descent to 20 uA does not exist yet.
+     - ``closed_loop.window_margin_mv`` at 20 uA. The logic bench cases ``descent_20ua_0v75`` and ``descent_20ua_0v60`` (row logic_bench).
    * - 6
      - Slow corner at -20 and 85 C. The window threshold budget summed to 11.1 mV against 10 mV.
      - serious
@@ -59,12 +59,12 @@ Architecture review
      - Tap buffers fed by slow ring edges draw crossover current that does not fall with frequency, 3 to 8 uA a buffer at 20 uA load.
      - serious
      - The first stage of each tap buffer is starved by the DAC current.
-     - ``benches/vco_curve.sp`` (``iin_c0_ua``) and ``closed_loop.efficiency_pct``. The model row input_current_20ua does not exist yet.
+     - ``benches/vco_curve.sp`` (``iin_c0_ua``) and ``closed_loop.efficiency_pct``. ``model.iin_ua`` (row input_current_20ua).
    * - 10
      - Fast corner, 2 mA. A halt after a boost lasts about 120 ns, shorter than the code update in the clock domain, so code 31 overshot again.
      - serious
      - The DAC sees CODE - 1 from the moment HALT sets, through a pending-step flag that the clock acknowledges.
-     - ``step.excursion_mv`` at fast. The logic bench case of halts shorter than a clock cycle does not exist yet.
+     - ``step.excursion_mv`` at fast. The logic bench case ``short_halt`` (row logic_bench).
    * - 11
      - Slow corner, 1.62 V. A five-transistor OTA trips where its output reaches the inverter threshold, which left up to +4.9 mV of systematic shift.
      - serious
@@ -142,17 +142,17 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Typical, 2 mA. Of two halts 213 ns apart only one stepped the code, because a slow OVER edge clocked the halt latch twice.
      - serious
      - Comparator output edges under 1 ns with no second crossing. Halts are counted in Gray code on the latched HALT, so two halts within one clock cycle both count and a glitch on OVER during a halt counts once.
-     - ``tests/logic/sequence_tb.sv`` (``two_halts_in_one_cycle``, ``glitch_counts_once``) on the RTL and on the synthesised cells, and ``benches/comparator.sp`` (``edge_ns``). The logic bench around the model does not exist yet.
+     - ``tests/logic/sequence_tb.sv`` (``two_halts_in_one_cycle``, ``glitch_counts_once``) on the RTL and on the synthesised cells, and ``benches/comparator.sp`` (``edge_ns``). The logic bench cases ``two_halts_in_one_cycle``, ``over_glitch`` and ``halts_counted_once`` (row logic_bench), and the sequence case ``halts_on_consecutive_cycles``.
    * - 21
      - At 0.3% a clock cycle the fine loop takes up only 4.6% of start error at 2 mA before VOUT leaves the window, while a coarse step leaves up to 20%.
      - serious
      - Each code has two presets (high at 1.127 times mid-range, then mid-range), so the search moves in sub-steps of 1.127. The pump has an acquisition gear of at least 3.3% a cycle at codes 16 and above until the decision first reverses.
-     - ``benches/charge_pump.sp`` (``acq_up_pct``, ``track_up_pct``), ``closed_loop`` at 2 mA at every corner, and the controller sequence bench (gears and presets). The model's fine load sweep does not exist yet.
+     - ``benches/charge_pump.sp`` (``acq_up_pct``, ``track_up_pct``), ``closed_loop`` at 2 mA at every corner, and the controller sequence bench (gears and presets). The logic bench case ``gears`` (row logic_bench). The model's fine load sweep at every corner and range is not run yet.
    * - 22
      - Typical, 2 mA. The start point put VCTRL inside the high rail detector's range, so the loop first carried the code up.
      - minor
      - Fixed-load runs start at the mid-range preset of the code nearest the need. The start step fails if a rail detector is set there.
-     - ``closed_loop.start_vctrl_v`` and the start step's rail check. The model's settled point does not exist yet.
+     - ``closed_loop.start_vctrl_v`` and the start step's rail check. The model prints its settled point (``tcl/model.tcl``), but the transistor runs do not start from it yet.
    * - 23
      - Code 31 ran at 143 MHz at tt and 199 MHz at fast, so the boost overshoot at fast grew to about 54 mV.
      - serious
@@ -177,7 +177,7 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Fast corner, a 2 mA pulse of 100 ns. The halt that follows lasts about 3 us, OVER's fast mode ran out during it, and the restart near 106 MHz met the slow OVER (peak 69 to 94 mV).
      - serious
      - Only running cycles count toward the 16 cycles of fast mode, and after a boost the next sub-step is code 30 at mid-range.
-     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The load pulse in the model's sweep and as a recorded make target at fast does not exist yet.
+     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The logic bench case ``fast_mode_16_cycles`` (row logic_bench). The load pulse in the model's sweep is not built, and the recorded make target has not been run.
    * - 28
      - The CPU time of the sign-off did not add up: about 215 CPU minutes in all, and 36 minutes for the fast 20 uA run alone.
      - serious

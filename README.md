@@ -2,6 +2,8 @@
 
 Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY130. It runs from a 1.62 to 1.98 V rail (VIN) and regulates VOUT to 0.75 V or 0.60 V, selected by the static RANGE pin, for loads from 20 uA to 2 mA over -20 to 85 C. Ten 2:1 cells share 200 pF of MIM flying capacitance and switch on ten interleaved phases of a current-starved ring VCO. Regulation is hybrid. In steady state a StrongARM comparator on the 10 MHz bench clock pumps the VCO control voltage up or down once a cycle. Two continuous-time window comparators watch VOUT against Vtop and Vbot (target plus and minus 35 mV). An overshoot halts every switch and the ring at once, and switching restarts when a third comparator sees VOUT back at the target. An undershoot forces the full-scale VCO current. The search descends in sub-steps of 1.127, each code first at a high VCTRL preset and then at mid-range, one sub-step a halt, and the VCO sees the next sub-step from the moment the halt sets. After a restart the charge pump moves the frequency at least 3.3% a cycle until the StrongARM's decision first reverses, and 0.3% a cycle after it. A railed fine loop carries the code one step toward the rail.
 
+The reference manual is `doc/datasheet.md`.
+
 ```
    VREF   RANGE                                                      VIN
      |      |                                                         |
@@ -24,48 +26,56 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 ## Results
 
-Every figure comes from the schematic at transistor level, since no block is drawn yet. Converter figures come from `signoff run signoff/saicap.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN), except where a run is named. Block figures come from `signoff run signoff/blocks.toml` in the same run (SIGNOFF OPEN). A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
+Converter figures come from the whole converter at transistor level, with the drawn window comparator, StrongARM and ladder simulated from their extraction, in `signoff run signoff/saicap.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN). Block figures come from `signoff run signoff/blocks.toml` on the schematics (SIGNOFF OPEN) and from the drawn blocks' own configurations (SIGNOFF PASS each), in the same run. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
-| function_typical | within 10 mV | -6.21 mV | tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | -6.21 mV at tt, -17.8 mV at fast | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
-| efficiency_1ma | at least 55% | 65.5% at tt, 60.7% at fast | 1 mA, 0.75 V | open: slow ends at 30 minutes |
-| efficiency_1ma_stretch | at least 65% | 65.5% at tt, 60.7% at fast | 1 mA, 0.75 V | stretch, missed at fast |
-| vout_2ma | within 10 mV | +0.59 mV at tt, -8.42 mV at fast (0.75 V); +12.4 mV at tt, +12.0 mV at fast, +14.2 mV at slow (0.60 V) | 2 mA | missed in the 0.60 V range; slow, 0.75 V ends at 30 minutes |
-| ripple_2ma | at most 15 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
-| ripple_2ma_stretch | at most 8 mV | 7.66 mV at tt, 11.6 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
-| loop_stability | at least 10 mV | 30.8 mV at tt, 20.0 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
+| function_typical | within 10 mV | -6.16 mV | tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | -6.16 mV at tt, -14.31 mV at fast | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
+| efficiency_1ma | at least 55% | 65.3% at tt, 60.6% at fast | 1 mA, 0.75 V | open: slow ends at 30 minutes |
+| efficiency_1ma_stretch | at least 65% | 65.3% at tt, 60.6% at fast | 1 mA, 0.75 V | stretch, missed at fast |
+| vout_2ma | within 10 mV | +0.31 mV at tt, -4.89 mV at fast (0.75 V); +6.76 mV at tt, +3.91 mV at slow, -18.89 mV at fast (0.60 V) | 2 mA | missed at fast, 0.60 V; slow, 0.75 V ends at 30 minutes |
+| ripple_2ma | at most 15 mV | 6.53 mV at tt, 11.0 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
+| ripple_2ma_stretch | at most 8 mV | 6.53 mV at tt, 11.0 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
+| loop_stability | at least 10 mV | 31.6 mV at tt, 24.3 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
 | load_step | at most 65 mV | no figure | step bench | open: every corner ends at the bench's 15 minutes |
-| startup | at most 2 us | 0.039 us at tt, 0.067 us at slow, 0.035 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
-| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 7.61 mV | slow, -20 C, 0.75 V | met |
-| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -6.69 mV | slow, -20 C, 0.75 V | met |
+| model_agreement | within 10 mV | no figure | step bench | open: the step bench runs no model step yet |
+| startup | at most 2 us | 0.042 us at tt, 0.081 us at slow, 0.032 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
+| input_current_20ua | at most 80 uA | 52.9 uA | model, tt, 20 uA, 0.75 V | met |
+| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 6.96 mV | slow, -20 C, 0.75 V | met |
+| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -8.11 mV | slow, -20 C, 0.60 V | met |
+| logic_bench | no failed case | 0 of 19 | Icarus, RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
-| input_current_20ua, model_agreement, logic_bench, flow rows | | no figure | | open: the model, the logic bench and the flow are not built yet |
+| flow_setup, flow_hold | at least 0 ns | 34.48 ns, 0.166 ns | routed controller, slow and fast, 5% derate | met |
+| flow_route | no violation | 0 | routed controller | met |
 
-The block configuration holds the budgets that the converter rows rest on.
+The block configurations hold the budgets that the converter rows rest on.
 
-| Block row | Limit | Figure over tt, slow and fast | Status |
+| Block row | Limit | Figure | Status |
 |---|---|---|---|
-| ladder taps | within 0.5 mV | -0.09 to -0.02 mV, both ranges | met |
-| StrongARM offset | within 6 mV, mean and 3 sigma of 40 samples | 5.36 mV at slow | met |
-| comparator delays | UNDER 10 ns, OVER 12 ns, MID 20 ns at 1 mV/ns | 15.3 to 16.8, 15.5 to 19.1, under 20 ns | UNDER and OVER missed |
+| ladder taps | within 0.5 mV | -0.08 to -0.02 mV over the corners and ranges; -0.12 mV extracted | met |
+| StrongARM offset | within 6 mV, mean and 3 sigma of 40 samples at slow | -5.81 mV on the schematic, -4.92 mV extracted | met |
+| comparator delays | UNDER 10 ns, OVER 12 ns, MID 20 ns at 1 mV/ns | 15.3 to 16.8, 15.5 to 19.1, 15.3 to 16.8 ns | UNDER and OVER missed |
 | comparator fast mode | 3 ns at 5 mV/ns | 8.4 to 9.9 ns | missed |
-| comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | met at every corner | met |
-| comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V | fast mode missed |
-| charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.8 to 4.2%, 0.28 to 0.31%, met | met |
+| comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | 0.13 ns at most, one crossing, 22.6 uA | met |
+| comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V; one comparator extracted 0.90 mV at slow | fast mode missed |
+| charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.80 to 4.15%, 0.28 to 0.31%, met | met |
 | VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | met in part in the 0.75 V range, missed in the 0.60 V range | missed |
-| ladder-tap fault | caught | caught on the ladder_top row | met |
+| drawn blocks | zero DRC errors, LVS match | window comparator 9620 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
+| planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps | met |
 
-The whole `.ci/run` took 1 hour 5 minutes 15 seconds on 8 cores and 260 CPU minutes, over the budget of 200 CPU minutes, although 12 of its converter runs end at their time limits. On a 2-core machine it would need close to two hours. The cost of each bench is recorded in `doc/design_notes.md`.
+The whole `.ci/run` took 1 hour 14 minutes 46 seconds on 8 cores and 306 CPU minutes, over the budget of 200 CPU minutes, although 14 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 
-On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys, tclsh and the `signoff` command:
+On a machine with the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout, tclsh and the `signoff` command:
 
 ```
 make typical     # the whole converter at tt, 1 mA, 0.75 V
+make layout      # the drawn core, into build/layout
+make flow        # the controller through the stock OpenROAD flow
 bash .ci/run     # packages, build, measurement tests, sign-off of every configuration, open items
+make plots       # datasheet plots from the last sign-off run (needs matplotlib)
 ```
 
 `make test` alone runs the measurement tests and the controller's sequence bench on its RTL and its synthesised cells, and its last line reads `N passed, N failed`. `make recorded` runs the long cases outside CI (the load step at its second clock phase, a 100 ns load pulse and start-up into 20 uA).
@@ -92,10 +102,13 @@ The project needs the `signoff` command, which runs every bench at every corner 
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level `saicap.spice` |
 | rtl/ | the controller in SystemVerilog |
-| tcl/ | controller synthesis and netlisting, the command benches, the waveform measurements |
+| tcl/ | controller synthesis and netlisting, the command benches, the flow script, the waveform measurements |
+| layout/ | the Magic script that draws the core from the kit's device generators |
+| model/ | the real-number model, one SystemVerilog module a block, around the controller's RTL |
+| flow/ | the controller's configuration and constraints for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks of the blocks and the deck benches of the sign-off |
-| signoff/ | the sign-off configurations of the converter (`saicap.toml`) and of its blocks (`blocks.toml`), the locked limits and corners, and the open items |
-| tests/ | tests of the measurement code and their inputs, the controller's sequence and reset benches, and the planted faults |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations of the converter (`saicap.toml`), of its block budgets (`blocks.toml`) and of each drawn block, the locked limits and corners, and the open items |
+| tests/ | tests of the measurement code and their inputs, the controller's sequence, reset and logic benches, and the planted faults |
+| doc/ | datasheet and its plots (`doc/plots.py`), design review and design notes |
 
 The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd. `tcl/ctrl_spice.tcl` writes it as a SPICE subcircuit of the kit's cells (`build/ctrl/saicap_ctrl.spice`, generated and not committed), which the transistor runs simulate.

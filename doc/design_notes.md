@@ -150,21 +150,23 @@ Started at the mid-range preset of the nearest code (closed_loop at tt, 1 mA, 0.
 
 ## Acquisition gear misled by the bench's start
 
-At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703 V) VOUT lay 17.8 mV below the target over the settled interval. In the first 100 ns VOUT rose 10.7 mV above the target while VCTRL fell from 0.703 to 0.637 V, more than one preset spacing, and then climbed back at the tracking rate for the rest of the run. The flying capacitors start from the operating point with every switch open, where their voltage is not the half supply they hold in a halt, so the first cycles push VOUT up. The acquisition gear, active from reset release, takes three 4% steps down on that transient before the first reversal, and the tracking gear needs about 40 cycles to take them back. The fix, not yet run, is to start each cell's flying capacitor at half the supply, as a halt leaves it, so the first decisions see the settled output. The same start of the search for the needed VCTRL at one preset spacing either side of mid-range failed at three points (fast 1 mA, slow 2 mA at 0.75 V, tt 2 mA at 0.60 V), because VCTRL against frequency is not linear. The search now spans two preset spacings and checks the chosen VCTRL with one more run, which also reads the rail detectors.
+At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703 V) VOUT lay 17.8 mV below the target over the settled interval. In the first 100 ns VOUT rose 10.7 mV above the target while VCTRL fell from 0.703 to 0.637 V, more than one preset spacing, and then climbed back at the tracking rate for the rest of the run. The flying capacitors start from the operating point with every switch open, where their voltage is not the half supply they hold in a halt, so the first cycles push VOUT up. The acquisition gear, active from reset release, takes three 4% steps down on that transient before the first reversal, and the tracking gear needs about 40 cycles to take them back. Starting each flying capacitor at half the supply was run next, with the results under "Fixed-load start and the acquisition gear". The same start of the search for the needed VCTRL at one preset spacing either side of mid-range failed at three points (fast 1 mA, slow 2 mA at 0.75 V, tt 2 mA at 0.60 V), because VCTRL against frequency is not linear. The search now spans two preset spacings and checks the chosen VCTRL with one more run, which also reads the rail detectors.
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 1 hour 5 minutes 15 seconds on 8 cores and 260 CPU minutes (15474 s user, 133 s system), against a budget of 200 CPU minutes and 30 minutes a run. Twelve converter runs end at their time limits, so without the limits it would cost far more. The table gives the cost of each bench in that run, or in the named `signoff sim` run on the same machine. The transient is the whole-converter simulation alone, and the start step is the array, preset and VCO runs that find the start code and VCTRL (4 to 6 minutes a run).
+The whole `.ci/run` on a clean clone took 1 hour 14 minutes 46 seconds on 8 cores and 306 CPU minutes (18204 s user, 181 s system), against a budget of 200 CPU minutes and 30 minutes a run. Two simulations outside CI shared the machine for its whole length. Fourteen converter runs end at their time limits, so without the limits it would cost far more. The previous clean-clone run took 260 CPU minutes; the drawn core's extraction, the model, the flow and the three block configurations were added since. The table gives the cost of each bench in that run.
 
-| Bench | Runs | Simulated | CPU a run |
+| Bench | Runs | Simulated | Wall time a run (8 cores shared) |
 |---|---|---|---|
-| closed_loop, 1 mA | 3 | 2 us (2.4 us at fast) | tt: 583 s transient, about 14 min in all; fast: 522 s transient; slow: over 30 min |
-| closed_loop, 2 mA | 6 | 2 us | transient 519 to 1267 s (fast 0.60 V to tt 0.75 V), about 13 to 27 min in all; slow, 0.75 V: over 30 min |
+| closed_loop, 1 mA | 3 | 2 us | transient 491 s at fast, 687 s at tt, plus 2 to 4 minutes of VCO runs in the start step; slow: over 30 min |
+| closed_loop, 2 mA | 6 | 2 us | transient 484 to 1420 s, plus 2 to 5 minutes of start step; slow, 0.75 V: over 30 min |
 | closed_loop, 20 uA | 3 | five R_out C_out, 30 to 120 us | over 30 min at every corner |
 | step | 6 | about 13 us | over 15 min at every corner |
-| startup | 6 | until 0.5 us after entry | 0.60 V: 2 min 49 s at tt; 0.75 V: over 15 min at every corner |
-| thresholds | 160 | slow ramps | 6 s |
-| blocks.toml | 135 | block benches, 40 StrongARM samples, the ladder fault | 34 min in all, 6 min 52 s on 8 cores |
+| startup | 6 | until 0.5 us after entry | 0.60 V: under 4 min; 0.75 V: over 15 min at every corner |
+| thresholds | 160 | slow ramps on the extracted core | about 15 s each |
+| model, logic, flow | 3 | block runs and Icarus; the OpenROAD flow | about 2.5, 0.7 and 5 min |
+| blocks.toml | 135 | block benches, 40 StrongARM samples, the ladder fault | about 5 min on 8 cores |
+| drawn blocks | 3 | DRC, LVS, extraction, one row each, the layout fault | about 5 min on 8 cores |
 
 With `.options klu` the first 0.3 us of closed_loop at tt, 1 mA took 78.6 s of analysis against 147.2 s with the default solver (554 and 576 accepted time points). Each run of the whole converter also spends about 2 minutes before its first time point, mostly in subcircuit and parameter expansion of the kit's device models, which every start-step run pays again. A transient costs 4.5 to 10 CPU minutes a simulated microsecond at 1 and 2 mA, two to three times the first circuit's figures, for three measured reasons: the controller grew from 726 to 1212 MOSFETs, the VCO needs about ten Newton iterations a time point on its own (Schmitt triggers and nanoampere nodes, `benches/vco_curve.sp`), and the gear and preset logic runs every cycle. 
 
@@ -189,7 +191,7 @@ The mean error at 1 mA over the second microsecond depends on how the run starts
 | capacitors settled on their restart phases, VCTRL at mid-range | +14.59 mV | -23.6 mV |
 | capacitors halfway between those two, VCTRL at mid-range | -8.21 mV | +17.69 mV |
 
-With the capacitors settled on their restart phases no cell delivers charge until its next edge, so VOUT fell 18 mV in the first 40 ns at tt. The gear then stepped VCTRL up six times, from 0.693 to 0.797 V, before the first reversal at 0.65 us, and the tracking gear brought it only to 0.765 V by 2 us, with VOUT 14.6 mV high. The reset holds RST_N low for 5 ns and presets VCTRL toward mid-range, but at fast 0.703 V fell only to 0.662 V in that time, so the VCTRL between the presets still helps. The runs use half the supply and VCTRL between the presets. On the 110-cell controller with the schematic core the same start gave -6.21 and -14.36 mV, within 0.13 mV of the table. Fast at 1 mA still misses at -14.49 mV. These are the third and fourth attempts on that point, and the row stays in `signoff/pending` with that figure. A lasting fix is in the loop, not the bench: the gear's overshoot grows with the three cycles that VOUT takes to answer a step, and a middle gear after the first reversal, or a start from the model's settled point, would shorten the tracking that follows.
+With the capacitors settled on their restart phases no cell delivers charge until its next edge, so VOUT fell 18 mV in the first 40 ns at tt. The gear then stepped VCTRL up six times, from 0.693 to 0.797 V, before the first reversal at 0.65 us, and the tracking gear brought it only to 0.765 V by 2 us, with VOUT 14.6 mV high. The reset holds RST_N low for 5 ns and presets VCTRL toward mid-range, but at fast 0.703 V fell only to 0.662 V in that time, so the VCTRL between the presets still helps. The runs use half the supply and VCTRL between the presets. On the 110-cell controller with the schematic core the same start gave -6.21 and -14.36 mV, within 0.13 mV of the table. The clean-clone sign-off run, on the mended 79-cell controller, gave -6.16 and -14.31 mV. Fast at 1 mA still misses at -14.49 mV. These are the third and fourth attempts on that point, and the row stays in `signoff/pending` with that figure. A lasting fix is in the loop, not the bench: the gear's overshoot grows with the three cycles that VOUT takes to answer a step, and a middle gear after the first reversal, or a start from the model's settled point, would shorten the tracking that follows.
 
 ## Crossed corners
 

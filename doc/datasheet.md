@@ -1,0 +1,111 @@
+# Saicap datasheet
+
+Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY130. It takes a 1.62 to 1.98 V rail and delivers a regulated 0.75 V or 0.60 V, chosen by the static RANGE pin, to loads from 20 uA to 2 mA over -20 to 85 C. No external component is needed. The flying capacitance (200 pF of MIM) and the 2 nF output capacitance are on chip.
+
+## Operation
+
+Ten 2:1 cells of 20 pF each switch on ten interleaved phases of a five-stage current-starved ring VCO. A cell connects its capacitor between VIN and VOUT in one phase and between VOUT and ground in the other, so the array's open-circuit output is VIN/2 and its output resistance is R_FSL + 1/(4 C f) with C the total flying capacitance and f the VCO frequency. The load sets how far VOUT sits below VIN/2, and regulation sets f.
+
+In steady state a StrongARM comparator, clocked by CLK at 10 MHz, compares VOUT with the target (Vmid) once a cycle and pumps the VCO's fine control voltage (VCTRL) up or down. Three instances of a continuous-time window comparator watch VOUT against Vtop (target + 35 mV), Vmid and Vbot (target - 35 mV). Above Vtop every switch opens and the ring stops at once (a halt), and switching restarts when VOUT falls back to Vmid. Below Vbot while switching, the VCO's DAC goes to full scale at once (a boost) and the code register takes code 31.
+
+The VCO has 32 coarse codes spaced about 1.27 apart and a fine range of at least 1.47 at every code. Each halt steps the coarse search down by one sub-step: a code runs first at its high VCTRL preset (1.127 times mid-range in frequency) and then at mid-range, and the VCO sees the next sub-step from the moment the halt sets. After every restart, code change, carry and reset release the charge pump moves the frequency about 4% a clock cycle (acquisition) until the StrongARM's decision first reverses, and about 0.3% a cycle after it (tracking). A fine loop that reaches an end of its range carries the code one step toward that end and presets VCTRL to mid-range.
+
+After a boost the overshoot comparator runs with a 30 uA tail for 16 running clock cycles. RST_N low opens every switch, loads START_CODE and presets VCTRL to mid-range. The converter runs from the release of RST_N.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V for the power stage, drivers, VCO, comparators and logic |
+| GND | supply | ground and substrate |
+| VOUT | output | regulated rail, 0.75 V or 0.60 V, 20 uA to 2 mA |
+| VREF | input | 1.2 V reference, drives the ladder only |
+| IBIAS | input | 2 uA bias current sunk by the IP |
+| CLK | input | 10 MHz clock at VIN levels |
+| RST_N | input | active-low reset at VIN levels, held low until VIN is valid |
+| RANGE | input | static; 1 selects 0.75 V, 0 selects 0.60 V; change only under reset |
+| START_CODE[4:0] | input | coarse code loaded in reset; 31 in use |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Load current | 0.02 | | 2 | mA |
+| VREF | | 1.2 | | V |
+| IBIAS | | 2 | | uA |
+| CLK frequency | | 10 | | MHz |
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| sc_cell, sc_array | `circuits/sc_cell.spice`, `circuits/sc_array.spice` | four switches, break-before-make driver with HALT, 20 pF cap_mim_m3_1; ten cells |
+| vco | `circuits/vco.spice` | five starved stages, divider-chain DAC from the fine stage's reference, BOOST, RANGE, starved tap buffers with Schmitt triggers |
+| window_comparator | `circuits/window_comparator.spice` | PMOS-input OTA with an output clamp near the inverter's trip, fast mode for OVER |
+| strongarm | `circuits/strongarm.spice` | resistively loaded preamplifier, PMOS StrongARM, SR latch |
+| charge_pump | `circuits/charge_pump.spice` | tracking and acquisition units, three presets on a replica of the VCO's fine device, rail detectors |
+| ladder | `circuits/ladder.spice` | 240 res_high_po units from VREF, taps at 785, 750, 715, 635, 600 and 565 mV, mux on RANGE, decoupling |
+| output_cap | `circuits/output_cap.spice` | 2 nF of nfet_01v8_lvt gate |
+| bias | `circuits/bias.spice` | mirrors from IBIAS |
+| controller | `rtl/saicap_ctrl.sv` | 79 sky130_fd_sc_hd cells, 1058 MOSFETs |
+
+The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`), and every converter bench simulates their extraction.
+
+| Drawn block | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| window_comparator | 9620 um2 | 641 fF | clean | match |
+| strongarm | 25818 um2 | 629 fF | clean | match |
+| ladder | 24317 um2 | 946 fF | clean | match |
+
+## Characteristics
+
+The table gives each row of the specification with its limit and the figure of the named run. Converter rows come from the whole converter at transistor level with the drawn core extracted. A row without a figure at some corner is listed with its reason in `signoff/pending`.
+
+Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations).
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| function_typical, mean VOUT error at 1 mA, 0.75 V | within 10 mV | -6.16 mV | tt | extracted |
+| function, as above | within 10 mV | -6.16 mV, -14.31 mV (missed), slow not finished | tt, fast, slow | extracted |
+| vout_2ma, 0.75 V range | within 10 mV | +0.31 mV, -4.89 mV, slow not finished | tt, fast, slow | extracted |
+| vout_2ma, 0.60 V range | within 10 mV | +6.76 mV, +3.91 mV, -18.89 mV (missed) | tt, slow, fast | extracted |
+| ripple_2ma, 0.75 V range | at most 15 mV (8 mV stretch) | 6.53 mV, 11.0 mV | tt, fast | extracted |
+| efficiency_1ma, 0.75 V range | at least 55% (65% stretch) | 65.3%, 60.6% | tt, fast | extracted |
+| loop_stability, window margin at 2 mA | at least 10 mV | 31.6 mV, 24.3 mV | tt, fast | extracted |
+| loop_stability at 20 uA | at least 10 mV | not finished within 30 minutes | all | extracted |
+| load_step | at most 65 mV | not finished within 15 minutes | all | extracted |
+| startup, 0.60 V range | at most 2 us | 0.042 us, 0.081 us, 0.032 us | tt, slow, fast | extracted |
+| startup, 0.75 V range | at most 2 us | not finished within 15 minutes | all | extracted |
+| input_current_20ua | at most 80 uA | 52.9 uA | tt | model |
+| threshold_top, mean and 3 sigma of 40 samples | within 10 mV | 6.96 mV | slow, -20 and 85 C | extracted |
+| threshold_bottom, as above | within 10 mV | -8.11 mV | slow, -20 and 85 C | extracted |
+| logic_bench | no failed case | 0 of 19 | none | model and RTL |
+| flow_setup, flow_hold | at least 0 ns | 34.48 ns, 0.166 ns | slow and fast, 5% derate | flow |
+| flow_route | no violation | 0 | none | flow |
+| StrongARM offset, mean and 3 sigma of 40 samples | within 6 mV | -4.92 mV | slow | extracted block |
+| comparator delay, UNDER, OVER, MID from 35 mV at 1 mV/ns | 10, 12, 20 ns | 16.8, 19.1, 16.8 ns at worst (UNDER and OVER missed) | all | schematic |
+| comparator fast mode at 5 mV/ns | 3 ns | 9.9 ns at worst (missed) | all | schematic |
+
+At tt and 1 mA the run settles at -6.16 mV with 8.8 mV of ripple, and the VCTRL record shows the tracking gear still climbing at 0.3% a cycle after the acquisition gear's first reversal (below). The model's efficiency and ripple against load at tt follow.
+
+![closed loop at tt, 1 mA](plots/closed_loop_tt.png)
+
+![efficiency and ripple against load, model at tt](plots/efficiency_ripple.png)
+
+The drawn core (window comparator, StrongARM, ladder), as written by `make layout`:
+
+![window comparator](plots/layout_window_comparator.png)
+![StrongARM](plots/layout_strongarm.png)
+![ladder](plots/layout_ladder.png)
+
+The plots are written by `doc/plots.py` (`make plots`) from the sign-off run's folders and the GDS.
+
+## Controller
+
+The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd, mapped to minimise MOSFETs, and written as a SPICE subcircuit of the kit's cells for the transistor runs. `make flow` takes the same netlist through the kit's stock OpenROAD flow with the slow and fast corners and a 5% derate. The flow adds six clock buffers, one hold cell and one buffer on BOOST, which the transistor runs do not contain.
+
+## Known limitations
+
+Every open figure, and every part not yet built, is listed in `signoff/pending`. The main ones are the comparator recovery delays (15 to 19 ns against 10 and 12 ns), the VCO's settling in the 0.60 V range, the converter runs that end at their time limits (slow corner, 20 uA, load step, 0.75 V start-up), and the failures at the crossed corners in `doc/design_notes.md`. The load-step waveforms, the VCO curve and the start-up are not yet plotted, because their runs do not finish in CI.
