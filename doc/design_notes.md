@@ -206,4 +206,4 @@ The open block rows get worse at some crossings: UNDER takes up to 19.1 ns and f
 
 ## Recorded runs outside CI
 
-Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) entered the window 0.041 us after the ramp in the 0.60 V range and 1.93 us after it in the 0.75 V range, and stayed within 34.4 and 34.96 mV of the target for the 6 us after entry. The 0.75 V run took 3764 CPU seconds. Its low point after entry came within 0.04 mV of Vbot, so that range has almost no margin to a boost after start-up at light load. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range had used over 80 CPU minutes when this was written.
+Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) entered the window 0.041 us after the ramp in the 0.60 V range and 1.93 us after it in the 0.75 V range, and stayed within 34.4 and 34.96 mV of the target for the 6 us after entry. The 0.75 V run took 3764 CPU seconds. Its low point after entry came within 0.04 mV of Vbot, so that range has almost no margin to a boost after start-up at light load. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
