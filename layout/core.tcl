@@ -3,6 +3,25 @@ set out $root/build/layout
 file mkdir $out
 drc off
 
+# save, GDS, then Magic's full DRC; the GDS comes first because Magic's full DRC leaves GDS
+# output without the RPM layer
+proc write_cell {cell} {
+    select top cell
+    set size "[expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+    cd $::out
+    save $cell
+    gds write $cell
+
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    drc off
+    puts "$cell: $size, $errors Magic DRC errors"
+    set ::rows {}
+}
+
 # geometry in um
 proc iu {value} {return [expr {round($value * 200.0)}]}
 
@@ -318,21 +337,7 @@ proc build {cell ports} {
         incr index
     }
 
-    select top cell
-    set size "[expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-    cd $::out
-    save $cell
-    gds write $cell
-
-    # after the GDS, because Magic's full DRC leaves GDS output without the RPM layer
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    drc off
-    puts "$cell: $size, $errors Magic DRC errors"
-    set ::rows {}
+    write_cell $cell
 }
 
 # window comparator
@@ -776,21 +781,7 @@ proc mirror_build {cell ports} {
         incr index
     }
 
-    select top cell
-    set size "[expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-    cd $::out
-    save $cell
-    gds write $cell
-
-    # after the GDS, because Magic's full DRC leaves GDS output without the RPM layer
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    drc off
-    puts "$cell: $size, $errors Magic DRC errors"
-    set ::rows {}
+    write_cell $cell
 }
 
 # bias stack and bias pfets below, then the load strings, the preamplifier pair crossed over two rows

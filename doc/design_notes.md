@@ -107,17 +107,17 @@ The pump has a tracking unit and 16 acquisition units, each switched at its sour
 
 Counting halts in Gray code on the latched HALT (so two halts within one clock cycle both count), the two presets a code, the acquisition gear and OVER's 16 running cycles of fast mode took the first formulation of the new controller to 144 cells. The code and its preset flag kept as one up-down counter with a toggle network shared by the register and the DAC, the boost point kept as the code 31 high-preset state that descent never reaches, the fast-mode timer as a ripple counter and the gear as two flags (the decision has gone up, the decision has gone down) brought it to 110 cells and 1212 MOSFETs, against the budget of 80 cells. Alone at tt with the clock running, the 1430-MOSFET version took 77 s for 2 us against 33 s for the first controller.
 
-Four more changes brought it to 77 cells and 1052 MOSFETs (`make ctrl`, `build/ctrl/stat.txt`, which now ends with the MOSFET count).
+Four more changes brought it to 77 cells and 1052 MOSFETs, and the mend of the halt count below to 79 cells and 1058 MOSFETs (`make ctrl`, `build/ctrl/stat.txt`, which now ends with the MOSFET count).
 - One stepping flag replaces the two-flop record of halts seen, and the count of halts done advances as that flag falls, so it needs no enable multiplexer.
 - The code register runs on a clock gated by its load (the kit's dlclkp), so the six load multiplexers are gone, and its flops are the kit's dfbbp, where set wins over reset, so one reset line serves every bit.
 - The counter stages take the inverted output of the flop before them.
 - Synthesis maps onto a copy of the Liberty in which each cell's area is its MOSFET count plus one, with the ABC script `&synch2; &dch; &nf -a`, so the mapping minimises transistors rather than silicon area.
 
-The three kit cells are placed by name in small helper modules for synthesis, and the RTL view keeps their behaviour, so `tests/logic/sequence_tb.sv` checks both. Its 38 sequences pass on the RTL and on the synthesised cells (`make test`, 103 passed, 0 failed). Alone at tt for 2 us with the clock running, the controller took 57.4 s against 65.9 s before: the matrix load time a Newton iteration fell by 17%, and the run took 4% more iterations. When two halts fall in one clock cycle, the second step is now loaded at the fourth clock edge rather than the third, and the DAC shows it from the second edge as before.
+The three kit cells are placed by name in small helper modules for synthesis, and the RTL view keeps their behaviour, so `tests/logic/sequence_tb.sv` checks both. Its 39 sequences pass on the RTL and on the synthesised cells (`make test`, 105 passed, 0 failed, in the clean-clone `.ci/run`). Alone at tt for 2 us with the clock running, the 77-cell version took 57.4 s against 65.9 s for the 110-cell one: the matrix load time a Newton iteration fell by 17%, and the run took 4% more iterations.
 
 ## Controller through the stock flow
 
-`tcl/flow.tcl` takes the synthesised netlist (`build/ctrl/saicap_ctrl.v`, through `SYNTH_NETLIST_FILES`) through the kit's stock OpenROAD flow on sky130hd with `CORNERS = slow fast` (the ss -40 C 1.60 V and ff -40 C 1.95 V libraries), a 5% derate and a hold margin of 0.05 ns. `make flow` gave a setup slack of 37.67 ns at slow, a hold slack of 0.145 ns at fast and no router, antenna or KLayout DRC violations, in 254 CPU seconds. The DECISION input's minimum delay of 0.5 ns is taken from the StrongARM's fastest output after CLK (0.62 ns at ff, 1.98 V, -20 C). OVER, MID, UNDER and the rail flags are asynchronous to CLK and START_CODE is static, so they carry no hold check. The flow added six clkbuf_8 in two trees of three (CLK and the gated state clock), one dlygate4sd3_1 hold cell on the stepping flag and one buf_4 on BOOST, and resized no cell. The converter benches simulate `build/ctrl/saicap_ctrl.spice`, which lacks these eight cells. The registers clocked by OVER, the latched halt, the stepping flag, the ripple counter and the pump pulses are not timed by STA, and their timing rests on the sequence bench.
+`tcl/flow.tcl` takes the synthesised netlist (`build/ctrl/saicap_ctrl.v`, through `SYNTH_NETLIST_FILES`) through the kit's stock OpenROAD flow on sky130hd with `CORNERS = slow fast` (the ss -40 C 1.60 V and ff -40 C 1.95 V libraries), a 5% derate and a hold margin of 0.05 ns. On the 79-cell controller `make flow` gave a setup slack of 34.48 ns at slow, a hold slack of 0.166 ns at fast and no router, antenna or KLayout DRC violations, in 354 CPU seconds, and the clean-clone `.ci/run` gave the same figures. The DECISION input's minimum delay of 0.5 ns is taken from the StrongARM's fastest output after CLK (0.62 ns at ff, 1.98 V, -20 C). OVER, MID, UNDER and the rail flags are asynchronous to CLK and START_CODE is static, so they carry no hold check. On the 79-cell controller the routed netlist (`make flow`, `6_final.v`) holds nine clkbuf_8 in the clock trees, three buf_4 and one dlygate4sd3_1 hold cell beyond the synthesised netlist, and no cell was resized. The converter benches simulate `build/ctrl/saicap_ctrl.spice`, which lacks these thirteen cells. The registers clocked by OVER, the latched halt, the stepping flag, the ripple counter and the pump pulses are not timed by STA, and their timing rests on the sequence bench.
 
 ## Core drawn in Magic
 
@@ -134,7 +134,7 @@ The extracted comparator shifts its trip by 0.43 and 0.45 mV at tt (0.08 and 0.1
 
 The model shows the loop's slow settling too. After the descent at 1 mA with the fitted values, the acquisition gear ends at an early reversal and VOUT sits up to 30 mV high for several microseconds, so the model bench calls a point settled only when two averages over four output time constants agree within 1 mV. At 20 uA in the 0.60 V range the fine loop sweeps its whole range with nine carries while settled, and VOUT moves by 13 mV.
 
-`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. Two hazards were found in both versions and are not yet caught by any case: preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells may be a runt into the pump, and OVER rising while MID is still high clears the halt latch rather than setting it.
+`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions and are not yet caught by any case: preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells may be a runt into the pump, and OVER rising while MID is still high clears the halt latch rather than setting it.
 
 ## StrongARM offset over 40 samples
 
