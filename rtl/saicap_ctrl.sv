@@ -27,16 +27,16 @@ module saicap_ctrl (
   logic       upper;
   logic [3:0] fast_count, fast_count_n;
 
-  // Halt latch, set by OVER and cleared by MID. It and the gear records load their own
-  // release rather than a constant 1, which the flow would take for a supply net.
-  logic halt_release;
+  // Halt latch, set by OVER and cleared by MID, with the set winning: after a boost VOUT can pass
+  // from Vmid to Vtop before MID falls. It and the gear records load their own release rather
+  // than a constant 1, which the flow would take for a supply net.
+  logic halt_release, halted_n;
   assign halt_release = rst_n & ~mid;
 
-  always_ff @(posedge over or negedge halt_release)
-    if (!halt_release) halted <= 1'b0;
-    else               halted <= halt_release;
+  saicap_set_reset_flop halt_latch (
+      .clk(over), .d(halt_release), .set_n(~over), .reset_n(halt_release), .q(halted), .q_n(halted_n));
 
-  assign halt  = halted | ~rst_n;
+  assign halt  = ~(halted_n & rst_n);
   assign boost = under & ~halt;
 
   // halts counted in gray code on the latched halt, so two halts inside one clock cycle both count

@@ -77,15 +77,21 @@ Xvco vin 0 ib3 vctrl c0 c1 c2 c3 c4 0 halt range p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 v
             append body "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
         }
         append body "alter vctrl dc = $vctrl\n"
-        # a slow guess covers the slow corner; the ring starts from a halt, and one period is
-        # measured from the second rising edge
-        set guess [expr {60e6 * pow(1.27, $code - 31) * ($range_level ? 1.0 : 0.25)}]
-        append body "tran [expr {0.02 / $guess}] [expr {4.0 / $guess + 30e-9}]\n"
+        # The ring starts from a halt, and one period is measured from the second rising edge.
+        # A slow guess covers the slow corner for the first point. The points rise in frequency,
+        # so each later one stops after 2.8 periods of the point before it.
+        if {$index == 0} {
+            set guess [expr {60e6 * pow(1.27, $code - 31) * ($range_level ? 1.0 : 0.25)}]
+            append body "tran [expr {0.02 / $guess}] [expr {4.0 / $guess + 30e-9}]\n"
+        } else {
+            append body "tran \$step \$stop\n"
+        }
         append body "meas tran first_$index when v(p0)=[expr {$vdd / 2}] rise=2\n"
         append body "meas tran last_$index when v(p0)=[expr {$vdd / 2}] rise=3\n"
         append body "meas tran high_$index max v(rail_hi) from=first_$index to=last_$index\n"
         append body "meas tran low_$index max v(rail_lo) from=first_$index to=last_$index\n"
-        append body "destroy\n"
+        append body "let period = last_$index - first_$index\nlet step = period / 50\nlet stop = 2.8 * period + 35n\n"
+        append body "set step = \$&step\nset stop = \$&stop\ndestroy\n"
         incr index
     }
     append body ".endc\n"

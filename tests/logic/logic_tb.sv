@@ -334,6 +334,7 @@ module logic_tb;
   // a wait for an event that never comes ends the bench here, before it prints a count
   initial #5e6 $fatal(1, "logic_tb: no end within 5 ms of simulated time");
 
+  logic  halt_seen;
   int    settled_code, steps_before, halts_before, errors_before, both_before, carries_before, light_code;
   int    index_before, restart_index;
   real   started, halt_rise, halt_fall;
@@ -456,6 +457,31 @@ module logic_tb;
     else if (step_errors != errors_before) reason = step_log;
     else if (steps - steps_before != 1 || outstanding) reason = $sformatf("%0d sub-steps", steps - steps_before);
     verdict("over_glitch", reason);
+    release_under();
+
+    // OVER rising while MID is still high, as after a boost, when VOUT can pass from Vmid to Vtop
+    // faster than MID falls: the halt sets at once and counts once
+    @(posedge clk);
+    #10;
+    steps_before  = steps;
+    errors_before = step_errors;
+    step_log      = "";
+    halts_before  = halts;
+    force dut.under = 1'b0;
+    force dut.mid = 1'b1;
+    #1 force dut.over = 1'b1;
+    #2 halt_seen = halt;
+    #10 force dut.mid = 1'b0;
+    #5 force dut.over = 1'b0;
+    #40 clear_halt();
+    repeat (4) @(posedge clk);
+    #1;
+    reason = "";
+    if (!halt_seen) reason = "no halt while OVER was high";
+    else if (halts - halts_before != 1) reason = $sformatf("%0d halts", halts - halts_before);
+    else if (step_errors != errors_before) reason = step_log;
+    else if (steps - steps_before != 1 || outstanding) reason = $sformatf("%0d sub-steps", steps - steps_before);
+    verdict("over_during_mid", reason);
     release_under();
 
     // slow load ramps rail the fine loop, which carries the code up, then down

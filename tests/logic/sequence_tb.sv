@@ -210,6 +210,20 @@ module sequence_tb;
     cycles(4);
     check("halt_step_after_carry", dac_code === 5'd28);
 
+    // OVER rising while MID is still high halts at once and steps once, from code 28 at its high
+    // preset to code 28 at mid-range
+    @(negedge clk);
+    mid = 1'b1;
+    #5 over = 1'b1;
+    #1 check("halt_while_mid_high", halt === 1'b1);
+    #10 mid = 1'b0;
+    #5 over = 1'b0;
+    #1 check("halt_while_mid_high_presets_mid", halt === 1'b1 && preset_mid === 1'b1 && preset_high === 1'b0);
+    #20 mid = 1'b1;
+    #2 mid = 1'b0;
+    cycles(4);
+    check("halt_while_mid_high_steps_once", dac_code === 5'd28 && halt === 1'b0);
+
     // reset in operation loads the start code at once, with the clock running
     start_code = 5'd11;
     rst_n = 1'b0;

@@ -134,7 +134,11 @@ The extracted comparator shifts its trip by 0.43 and 0.45 mV at tt (0.08 and 0.1
 
 The model shows the loop's slow settling too. After the descent at 1 mA with the fitted values, the acquisition gear ends at an early reversal and VOUT sits up to 30 mV high for several microseconds, so the model bench calls a point settled only when two averages over four output time constants agree within 1 mV. At 20 uA in the 0.60 V range the fine loop sweeps its whole range with nine carries while settled, and VOUT moves by 13 mV.
 
-`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions and are not yet caught by any case: preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells may be a runt into the pump, and OVER rising while MID is still high clears the halt latch rather than setting it.
+`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions. First, preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells may be a runt into the pump; no case catches it yet. Second, OVER rising while MID was still high cleared the halt latch rather than setting it, and the rising edge of OVER was then lost. After a boost VOUT can pass from Vmid to Vtop in about 10 ns, faster than MID falls, so the overshoot went on unhalted.
+
+## Halt latch set by the level of OVER
+
+The halt latch was a flop clocked by OVER with MID on its asynchronous clear, so while MID was high the clear held it and the edge of OVER did nothing. It is now the kit's dfbbp with OVER on its asynchronous set, which wins over the clear, and MID on the clear. It still loads the release on the rising edge of OVER, which changes nothing while the set holds. HALT is taken from the latch's inverted output, which saved an OR gate, and the controller is 78 cells and 1066 MOSFETs (`make ctrl`). The logic bench case `over_during_mid` (OVER raised while MID is held high) failed on the old latch and passes on the new one, and the sequence checks `halt_while_mid_high`, `halt_while_mid_high_presets_mid` and `halt_while_mid_high_steps_once` do the same on the RTL and on the synthesised cells (`make test`, 111 passed, 0 failed).
 
 ## StrongARM offset over 40 samples
 
