@@ -134,7 +134,21 @@ The extracted comparator shifts its trip by 0.43 and 0.45 mV at tt (0.08 and 0.1
 
 The model shows the loop's slow settling too. After the descent at 1 mA with the fitted values, the acquisition gear ends at an early reversal and VOUT sits up to 30 mV high for several microseconds, so the model bench calls a point settled only when two averages over four output time constants agree within 1 mV. At 20 uA in the 0.60 V range the fine loop sweeps its whole range with nine carries while settled, and VOUT moves by 13 mV.
 
-`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions. First, preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells may be a runt into the pump; no case catches it yet. Second, OVER rising while MID was still high cleared the halt latch rather than setting it, and the rising edge of OVER was then lost. After a boost VOUT can pass from Vmid to Vtop in about 10 ns, faster than MID falls, so the overshoot went on unhalted.
+`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions. First, preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells could be a runt into the pump. On the kit cells the stepping flag, clocked straight from CLK, falls before the high-preset state, clocked through the gate cell, rises, so there is no pulse. `benches/ctrl_presets.sp` (rows ctrl_preset_runt, ctrl_preset_high and ctrl_preset_mid of `signoff/blocks.toml`) steps the synthesised controller through both sub-steps of a code and reads preset_mid at 0.95 mV at tt and 0.71 mV at fast during the step to a high preset, against 0.1 V. It took 103 CPU seconds at fast. Second, OVER rising while MID was still high cleared the halt latch rather than setting it, and the rising edge of OVER was then lost. After a boost VOUT can pass from Vmid to Vtop in about 10 ns, faster than MID falls, so the overshoot went on unhalted.
+
+## Cell driver with fewer devices
+
+Every device instance costs expansion and evaluation time in each converter run, and the ten cells held 440 MOSFETs and 40 MIM instances. The driver is now 24 MOSFETs a cell, where it was 40. A NOR of the phase and HALT gates the phase. The A side is a NOR of that gated phase, HALT and the S2 gate, followed by a predriver whose long NMOS sets the dead time, and S1 is driven from the S3 gate, so S1 closes right behind S3. The B side is a NAND of the gated phase and the S1 gate with a long NMOS stack, and drives S2 and S4 together. Each sensed signal is a switch gate itself. The four plates are one cap_mim_m3_1 instance with m = 4 and mult = 4, because the kit's mult enters only the mismatch term, and a current ramp gave 20.12 pF at tt, 17.84 pF at slow and 22.52 pF at fast, as the four instances did.
+
+| Figure (benches/sc_cell_halt.sp, benches/sc_rout.sp) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| least dead time, ns (0.3 to 1) | 0.501 | 0.418 | 0.800 | 0.541 | 0.372 | 0.366 |
+| largest dead time, ns | 0.524 | 0.611 | 0.832 | 0.890 | 0.392 | 0.502 |
+| HALT to every switch open, ns (at most 1) | 0.354 | 0.436 | 0.488 | 0.579 | 0.284 | 0.366 |
+| output resistance at 8 MHz, ohm | 156.07 | 155.89 | 175.89 | 175.68 | 139.45 | 139.45 |
+| efficiency at 8 MHz, 1 mA, % | 72.70 | 72.90 | 70.09 | 70.32 | 72.57 | 73.14 |
+
+The closed_loop run at tt, 1 mA, 0.75 V (`signoff sim`, with the 78-cell controller) took 415 s of transient against 465 s with the old driver, 14.0 against 14.9 ms a Newton iteration, and gave -5.93 mV, 8.76 mV of ripple and 65.18% efficiency against -5.66 mV, 8.86 mV and 64.94%. The array's switching current moved from 68.5 to 67.1 uA at tt, still over its 40 uA budget.
 
 ## Halt latch set by the level of OVER
 
