@@ -41,7 +41,7 @@ After a boost the overshoot comparator runs with a 30 uA tail for 16 running clo
 
 | Block | File | Content |
 |---|---|---|
-| sc_cell, sc_array | `circuits/sc_cell.spice`, `circuits/sc_array.spice` | four switches, break-before-make driver with HALT, 20 pF cap_mim_m3_1; ten cells |
+| sc_cell, sc_array | `circuits/sc_cell.spice`, `circuits/sc_array.spice` | four switches, 24-MOSFET break-before-make driver with HALT, 20 pF cap_mim_m3_1; ten cells |
 | vco | `circuits/vco.spice` | five starved stages, divider-chain DAC from the fine stage's reference, BOOST, RANGE, starved tap buffers with Schmitt triggers |
 | window_comparator | `circuits/window_comparator.spice` | PMOS-input OTA with an output clamp near the inverter's trip, fast mode for OVER |
 | strongarm | `circuits/strongarm.spice` | resistively loaded preamplifier, PMOS StrongARM, SR latch |
@@ -49,7 +49,7 @@ After a boost the overshoot comparator runs with a 30 uA tail for 16 running clo
 | ladder | `circuits/ladder.spice` | 240 res_high_po units from VREF, taps at 785, 750, 715, 635, 600 and 565 mV, mux on RANGE, decoupling |
 | output_cap | `circuits/output_cap.spice` | 2 nF of nfet_01v8_lvt gate |
 | bias | `circuits/bias.spice` | mirrors from IBIAS |
-| controller | `rtl/saicap_ctrl.sv` | 79 sky130_fd_sc_hd cells, 1058 MOSFETs |
+| controller | `rtl/saicap_ctrl.sv` | 78 sky130_fd_sc_hd cells, 1066 MOSFETs |
 
 The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`), and every converter bench simulates their extraction.
 

@@ -77,6 +77,15 @@ The first VCO attenuated its reference to a few nanoamperes and multiplied it ba
 
 At tt in the 0.75 V range (`benches/vco_curve.sp`, `benches/vco_settle.sp`) code 0 runs at 39.2 kHz and code 31 at 91.8 MHz at fine minimum, the code step lies between 1.217 and 1.346, the fine span is at least 1.68, a VCTRL step settles with a 24 ns time constant and BOOST reaches 90% of full scale in 1.1 ns. A code step at 19 and 20 is still 3.9% off after 30 ns with a 1.25% wrong-way dip, and in the 0.60 V range every settling figure is about four times slower, because the range divides the DAC's currents too. These are listed in `signoff/pending`.
 
+## VCO range scaling moved to the last mirror
+
+With RANGE dividing the DAC's head current, every node of the chain (NA, PB, NC, BP and BN) ran at a quarter of its current in the 0.60 V range, five poles of 6 to 10 ns each at tt, and BP and BN still moved 200 ns after a code step (benches/vco_settle.sp with the DAC nodes saved). Three more faults were found on the way.
+- Bit 1's extra units had their gates parked at 0 V while off, so switching them in pulled NA from 0.655 to 0.62 V within 5 ns while bit 2 lagged, which was the wrong-way dip.
+- Bit 2's gate switch was a PMOS passing PB, which sits near 0.6 V at slow, 1.62 V. It stayed off and left the extras' gate floating at 0.75 to 0.88 V, so at slow after a step down code 19 drew 2.3 times its current, 95% off.
+- BOOST in the 0.60 V range reached 0.889 of full scale at fast, just short of 90%.
+
+RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.75 V range) and the boost mirror (22 units, and 66 more), so the chain carries its full current in both ranges. BP and BN carry twice the ring current. The extra units of bits 1 to 3 keep their gates on the diode node and only their drains are switched. Bit 2's switch is a transmission gate, and bit 4's PMOS switches have NMOS partners for the same low-voltage reason, which is not yet checked below code 16 at slow. In the 0.75 V range every settling row is met at tt, slow and fast (code step up 1.25, 0.27 and 1.29%, down 0.50, 2.01 and 0.95%, no wrong-way dip, fine time constant 25.5, 30.0 and 22 ns, BOOST 0.79, 1.03 and 0.66 ns; `signoff sim` of vco_settle). In the 0.60 V range the wrong-way dip (at most 0.40%) and BOOST (at most 3.08 ns) are met at every corner. The code steps (13.2 to 16.5%) and the fine time constant (52.5 to 62.5 ns) are not, because the bench averages the ring bias over one cell interval, which is 58 ns at codes 19 and 20 in that range, so even an instant step reads about 10.4% up, 13.2% down and 40 ns. A scratch deck with a 3 ns window ending 30 ns after the step read 2.34, 1.89 and 2.78% up, 1.68, 0.55 and 0.91% down and 21, 26.5 and 16.5 ns at tt, slow and fast, with 1 to 2% of ripple from ring edges in such a short window, so the bench keeps its cell-interval window and those rows stay open. The cost is supply current: the VCO and its tap buffers draw 9.81 uA at code 8 at tt (8.3 uA before, against a budget of about 7 uA) and 7.12 uA in the 0.60 V range (3.95 uA before). Code 31 at fine minimum is 89.4 MHz and code 0 38.1 kHz at tt in the 0.75 V range (`benches/vco_curve.sp`).
+
 ## Window comparator recovery from overdrive
 
 The OTA output is clamped about 140 mV below the inverter's trip on its idle side by one unit of a 16-to-1 level shift that sits on a replica of a mirror finger, so the clamp follows the trip over the corners. An identical device on the diode side returns the clamp's current at the trip through the mirror, which cancels the offset it would add. The inverter is followed by a PMOS-input stage and four minimum inverters for a sharp edge. Six failures were met.
@@ -210,6 +219,8 @@ The mean error at 1 mA over the second microsecond depends on how the run starts
 | capacitors halfway between those two, VCTRL at mid-range | -8.21 mV | +17.69 mV |
 
 With the capacitors settled on their restart phases no cell delivers charge until its next edge, so VOUT fell 18 mV in the first 40 ns at tt. The gear then stepped VCTRL up six times, from 0.693 to 0.797 V, before the first reversal at 0.65 us, and the tracking gear brought it only to 0.765 V by 2 us, with VOUT 14.6 mV high. The reset holds RST_N low for 5 ns and presets VCTRL toward mid-range, but at fast 0.703 V fell only to 0.662 V in that time, so the VCTRL between the presets still helps. The runs use half the supply and VCTRL between the presets. On the 110-cell controller with the schematic core the same start gave -6.21 and -14.36 mV, within 0.13 mV of the table. The clean-clone sign-off run, on the mended 79-cell controller, gave -6.16 and -14.31 mV. Fast at 1 mA still misses at -14.49 mV. These are the third and fourth attempts on that point, and the row stays in `signoff/pending` with that figure. A lasting fix is in the loop, not the bench: the gear's overshoot grows with the three cycles that VOUT takes to answer a step, and a middle gear after the first reversal, or a start from the model's settled point, would shorten the tracking that follows.
+
+A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, decision, pump and code nodes saved, gave -16.73 mV and shows the whole sequence. The start step chose code 18 at 0.693 V, 1.12 times the mid-range frequency of that code, which is almost the worst case of 1.127. The 5 ns reset preset VCTRL to 0.655 V. At reset release the ten flying capacitors, all at half the supply, delivered a 31 mA burst from VIN and lifted VOUT 18 mV within 3 ns. The first decision therefore went down, two acquisition pulses took VCTRL to 0.625 V, and the first reversal came as VOUT fell back through the target at 0.12 us. One acquisition pulse up brought VCTRL to 0.643 V, the tracking gear took over at 0.23 us with VCTRL 50 mV below its need, and it climbed about 1.2 mV a cycle, reaching 0.665 V at 2 us with VOUT 12 to 20 mV low throughout. A separate run of the ladder, the MID comparator and the StrongARM with VOUT ramped through the target (decision turning points 0.63 and 0.37 mV above the target at tt, 1.62 and 0.38 mV at fast) showed that the decision turns within 2 mV of the target, so the offset is the start, not the comparator. No start from reset avoids this, because the reset always presets mid-range and the release always enters the acquisition gear, so the row at fast waits for a loop that leaves the acquisition gear on a later reversal or has a middle gear. Both need flops beyond the 80-cell budget of the controller (78 cells are used).
 
 ## Crossed corners
 
