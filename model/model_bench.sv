@@ -99,8 +99,10 @@ module model_bench #(
   real upset = 0.0;
   always @(posedge halt or posedge boost) upset = $realtime;
 
-  // averages over a window, taken at every step of the model
+  // averages over a window, taken at every step of the model, and the carries inside it
   logic measuring = 1'b0;
+  int   carries;
+  always @(posedge dut.ctrl.carry_up or posedge dut.ctrl.carry_down) if (measuring) carries++;
   real  sum, lowest, highest, started, last_tick, charge_start;
   always @(dut.tick) begin
     if (measuring) begin
@@ -112,8 +114,11 @@ module model_bench #(
   end
 
   real target, settle_limit;
-  real mean, ripple, input_current, efficiency;
+  real mean, ripple, margin, input_current, efficiency;
   logic settled;
+
+  // half the window between the overshoot and undershoot taps
+  localparam real window = 35e-3;
 
   // Wait until neither a halt nor a boost has come for six output time constants (at least
   // 3 us), then average over windows of four (at least 2 us) until two in a row agree within
@@ -137,6 +142,7 @@ module model_bench #(
         highest      = vout;
         started      = $realtime;
         charge_start = supply_charge;
+        carries      = 0;
         measuring    = 1'b1;
         #(window_ns);
         measuring = 1'b0;
@@ -146,6 +152,8 @@ module model_bench #(
       end
     end
     ripple        = highest - lowest;
+    margin        = target + window - highest < lowest - (target - window) ? target + window - highest
+                                                                           : lowest - (target - window);
     input_current = (supply_charge - charge_start) / (($realtime - started) * 1e-9);
     efficiency    = mean * load / (supply_voltage * input_current + reference_voltage * reference_current);
   endtask
@@ -164,9 +172,29 @@ module model_bench #(
     rst_n = 1'b1;
   endtask
 
+  // load ramp with 10 ns edges, in steps held at their midpoint so the charge is the ramp's
+  task automatic ramp(input real from, input real to);
+    for (int part = 0; part < 20; part++) begin
+      load = from + (to - from) * (part + 0.5) / 20.0;
+      #0.5;
+    end
+    load = to;
+  endtask
+
+  // VOUT's extremes and the restarts while a load step is watched
+  logic watching = 1'b0;
+  real  deepest, tallest;
+  int   restarts;
+  always @(dut.tick)
+    if (watching) begin
+      if (vout < deepest) deepest = vout;
+      if (vout > tallest) tallest = vout;
+    end
+  always @(negedge halt) if (watching) restarts++;
+
   string scenario, table_path;
-  int    file, points, unsettled;
-  real   light, heavy;
+  int    file, points, unsettled, hunting;
+  real   light, heavy, worst, phase, length, after;
 
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "model_bench: no +scenario");
@@ -199,20 +227,81 @@ module model_bench #(
       light = 20e-6;
       file  = $fopen(table_path, "w");
       if (file == 0) $fatal(1, "model_bench: cannot write %s", table_path);
-      $fdisplay(file, "load_ua,vout_error_mv,ripple_mv,efficiency_pct,iin_ua,code,high_preset,fine,settled");
+      $fdisplay(file, "load_ua,vout_error_mv,ripple_mv,efficiency_pct,iin_ua,code,high_preset,fine,settled,margin_mv,carries");
       load = heavy;
       power_up();
       unsettled = 0;
+      hunting   = 0;
+      worst     = window;
       for (int point = 0; point < points; point++) begin
         load = heavy * (light / heavy) ** (real'(point) / (points - 1));
         hold_and_measure(settled);
         if (!settled) unsettled++;
-        $fdisplay(file, "%.3f,%.3f,%.3f,%.3f,%.3f,%0d,%0d,%.5f,%0d", 1e6 * load, 1e3 * (mean - target), 1e3 * ripple,
-                  100.0 * efficiency, 1e6 * input_current, code, high_preset, fine, settled);
+        else if (margin < worst) worst = margin;
+        if (carries > 0) hunting++;
+        $fdisplay(file, "%.3f,%.3f,%.3f,%.3f,%.3f,%0d,%0d,%.5f,%0d,%.3f,%0d", 1e6 * load, 1e3 * (mean - target),
+                  1e3 * ripple, 100.0 * efficiency, 1e6 * input_current, code, high_preset, fine, settled, 1e3 * margin,
+                  carries);
+        if (!settled) $display("  unsettled at %.3f uA, code %0d, VOUT %.3f mV from the target", 1e6 * load, code,
+                               1e3 * (vout - target));
       end
       $fclose(file);
       $display("sweep_points = %0d", points);
       $display("sweep_unsettled = %0d", unsettled);
+      $display("sweep_margin_mv = %.3f", 1e3 * worst);
+      $display("sweep_hunting = %0d", hunting);
+    end
+
+    // a search from START_CODE 31 at each of a few loads just below 2 mA, each from its own reset
+    else if (scenario == "search") begin
+      if (!$value$plusargs("points=%d", points)) points = 11;
+      if (!$value$plusargs("lightest=%f", light)) light = 1.9e-3;
+      heavy     = 2e-3;
+      unsettled = 0;
+      worst     = window;
+      for (int point = 0; point < points; point++) begin
+        load = heavy - (heavy - light) * point / (points - 1);
+        power_up();
+        hold_and_measure(settled);
+        if (!settled) unsettled++;
+        else if (margin < worst) worst = margin;
+        $display("  search at %.3f uA: settled %0d at code %0d and high preset %0d, %.3f mV inside the window, %0d carries",
+                 1e6 * load, settled, code, high_preset, 1e3 * margin, carries);
+      end
+      $display("search_points = %0d", points);
+      $display("search_unsettled = %0d", unsettled);
+      $display("search_margin_mv = %.3f", 1e3 * worst);
+    end
+
+    // From the settled 20 uA point, 2 mA for LENGTH ns (10 ns edges included) starting PHASE ns
+    // after a rising CLK edge, watched until AFTER ns past the start of the fall. A point that
+    // is not settled by the limit still takes the step, and step_settled tells.
+    else if (scenario == "step") begin
+      if (!$value$plusargs("phase=%f", phase)) $fatal(1, "model_bench: no +phase");
+      if (!$value$plusargs("length=%f", length)) $fatal(1, "model_bench: no +length");
+      if (!$value$plusargs("after=%f", after)) $fatal(1, "model_bench: no +after");
+      light = 20e-6;
+      heavy = 2e-3;
+      load  = light;
+      power_up();
+      hold_and_measure(settled);
+      @(posedge clk);
+      #(phase);
+      deepest  = vout;
+      tallest  = vout;
+      restarts = 0;
+      watching = 1'b1;
+      ramp(light, heavy);
+      #(length - 10.0);
+      restarts = 0;
+      ramp(heavy, light);
+      #(after - 10.0);
+      watching = 1'b0;
+      $display("step_settled = %0d", settled);
+      $display("step_undershoot_mv = %.3f", 1e3 * (target - deepest));
+      $display("step_overshoot_mv = %.3f", 1e3 * (tallest - target));
+      $display("step_excursion_mv = %.3f", 1e3 * (target - deepest > tallest - target ? target - deepest : tallest - target));
+      $display("step_restarts = %0d", restarts);
     end
     else $fatal(1, "model_bench: unknown scenario %s", scenario);
     $finish;

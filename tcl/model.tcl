@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] converter.tcl]
 
 namespace eval model {
     variable preset_samples {1 2 4 7 12 20 35 60}
+    variable icarus_seconds 0.0
 }
 
 proc model::run {settings name body} {
@@ -238,8 +239,11 @@ proc model::simulate {settings parameters arguments} {
     }
     set started [clock milliseconds]
     set output [exec vvp -n $image {*}$arguments]
-    puts stderr "model $arguments ran in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ::model::icarus_seconds [expr {$::model::icarus_seconds + $seconds}]
+    puts stderr "model $arguments ran in $seconds s"
     if {![regexp {\$finish called} $output]} { error "the model did not finish:\n$output" }
+    foreach line [split $output \n] { if {[string match "  *" $line]} { puts stderr $line } }
     converter::values $output
 }
 
@@ -249,7 +253,7 @@ set vdd [dict get $settings vdd]
 set vref [dict get $settings vref]
 set iload [expr {[dict exists $settings iload] ? [dict get $settings iload] : 1e-3}]
 set target [expr {[dict exists $settings target] ? [dict get $settings target] : 0.75}]
-set ranges [lsort -unique [list 1 [expr {$target > 0.675}]]]
+set ranges {0 1}
 
 # block runs
 set pump [model::pump_levels $settings]
@@ -375,8 +379,62 @@ puts [format "settled_vout_error_mv = %.3f" [model::value $point vout_error_mv]]
 puts [format "settled_ripple_mv = %.3f" [model::value $point ripple_mv]]
 puts [format "settled_efficiency_pct = %.3f" [model::value $point efficiency_pct]]
 
-# efficiency and ripple against load
-set path [file join [dict get $settings dir] sweep.csv]
-set sweep [model::simulate $settings $parameters [list +scenario=sweep +target=$target +table=$path]]
-puts [format "sweep_unsettled = %d" [model::value $sweep sweep_unsettled]]
-puts stderr "efficiency and ripple against load: $path"
+# efficiency and ripple against load in both ranges, with sweep.csv in the run's own range
+set folder [dict get $settings dir]
+set names {0.75 0v75 0.60 0v60}
+set worst {}
+foreach {level name} $names {
+    set path [file join $folder sweep_$name.csv]
+    set sweep [model::simulate $settings $parameters [list +scenario=sweep +target=$level +table=$path]]
+    puts [format "sweep_unsettled_$name = %d" [model::value $sweep sweep_unsettled]]
+    puts [format "sweep_margin_mv_$name = %.3f" [model::value $sweep sweep_margin_mv]]
+    puts [format "sweep_hunting_$name = %d" [model::value $sweep sweep_hunting]]
+    lappend worst [model::value $sweep sweep_margin_mv]
+    if {($level > 0.675) == ($target > 0.675)} {
+        file copy -force $path [file join $folder sweep.csv]
+        puts [format "sweep_unsettled = %d" [model::value $sweep sweep_unsettled]]
+    }
+}
+puts [format "sweep_margin_mv = %.3f" [tcl::mathfunc::min {*}$worst]]
+puts stderr "efficiency and ripple against load: [file join $folder sweep.csv]"
+
+# the search from START_CODE 31 just below 2 mA in the 0.60 V range, where a coarse step
+# lands closest to the window's edge
+set search [model::simulate $settings $parameters {+scenario=search +target=0.60 +points=6 +lightest=1.9e-3}]
+puts [format "search_unsettled_0v60 = %d" [model::value $search search_unsettled]]
+puts [format "search_margin_mv_0v60 = %.3f" [model::value $search search_margin_mv]]
+
+# A 100 ns pulse of 2 mA from the settled 20 uA point, watched for 20 us after it. The 20 uA
+# point gets 0.8 ms to settle, because in the 0.60 V range the fine loop can hunt between two
+# codes and never meet the settling test.
+foreach {level name} $names {
+    set pulse [model::simulate $settings $parameters \
+        [list +scenario=step +target=$level +limit=0.8e-3 +phase=0 +length=100 +after=20000]]
+    puts [format "pulse_settled_$name = %d" [model::value $pulse step_settled]]
+    puts [format "pulse_excursion_mv_$name = %.3f" [model::value $pulse step_excursion_mv]]
+    puts [format "pulse_restarts_$name = %d" [model::value $pulse step_restarts]]
+}
+
+# the 20 uA to 2 mA step and back at ten phases against CLK, with the transistor bench's 2 us
+# at 2 mA and 8.9 us after the step back
+foreach {level name} $names {
+    set worst_phase {}
+    set worst_excursion -1.0
+    set unsettled 0
+    for {set phase 0} {$phase < 100} {incr phase 10} {
+        set step [model::simulate $settings $parameters \
+            [list +scenario=step +target=$level +limit=0.8e-3 +phase=$phase +length=2000 +after=8900]]
+        if {![model::value $step step_settled]} { incr unsettled }
+        set excursion [model::value $step step_excursion_mv]
+        puts stderr [format "  step at %d ns after CLK rises, %s V: %.3f mV down, %.3f mV up, settled %d" $phase $level \
+            [model::value $step step_undershoot_mv] [model::value $step step_overshoot_mv] [model::value $step step_settled]]
+        if {$excursion > $worst_excursion} {
+            set worst_excursion $excursion
+            set worst_phase $phase
+        }
+    }
+    puts [format "step_unsettled_$name = %d" $unsettled]
+    puts [format "step_worst_phase_ns_$name = %d" $worst_phase]
+    puts [format "step_worst_excursion_mv_$name = %.3f" $worst_excursion]
+}
+puts stderr [format "the model ran for %.1f s in Icarus" $model::icarus_seconds]

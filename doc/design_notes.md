@@ -159,6 +159,23 @@ Every device instance costs expansion and evaluation time in each converter run,
 
 The closed_loop run at tt, 1 mA, 0.75 V (`signoff sim`, with the 78-cell controller) took 415 s of transient against 465 s with the old driver, 14.0 against 14.9 ms a Newton iteration, and gave -5.93 mV, 8.76 mV of ripple and 65.18% efficiency against -5.66 mV, 8.86 mV and 64.94%. The array's switching current moved from 68.5 to 67.1 uA at tt, still over its 40 uA budget.
 
+## Model's load sweep, search below 2 mA, load pulse and step phase
+
+The model bench (`tcl/model.tcl`) now fits the VCO in both ranges, sweeps 40 geometric loads from 2 mA down to 20 uA in each range (each point from the one before, written to `sweep_0v75.csv` and `sweep_0v60.csv` with the window margin and the carries of each point), searches from START_CODE 31 at six loads from 2.00 down to 1.90 mA in the 0.60 V range (review finding 14), runs a 100 ns, 2 mA load pulse with 10 ns edges from the settled 20 uA point for 20 us (finding 27), and runs the 20 uA to 2 mA step at ten phases 0 to 90 ns after a rising CLK edge, each from its own reset. These runs were made with `signoff sim` of the model bench at each corner, on the VCO before its last full-scale trim.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| loads that do not settle, 0.75 / 0.60 V | 0 / 0 | 0 / 0 | 0 / 1 |
+| least window margin over the sweep, 0.75 / 0.60 V | 29.5 / 14.2 mV | 27.9 / 13.6 mV | 20.3 / 10.0 mV |
+| sweep points with a carry in their last window, 0.75 / 0.60 V | 0 / 4 | 2 / 8 | 2 / 6 |
+| searches below 2 mA at 0.60 V that do not settle, least margin | 0, 23.7 mV | 0, 14.2 mV | 0, 23.1 mV |
+| 100 ns pulse excursion, 0.75 / 0.60 V | 48.1 / 45.9 mV | 45.9 / 48.6 mV | 56.2 / 50.6 mV |
+| worst step phase and its excursion, 0.75 V | 70 ns, 47.5 mV | 50 ns, 46.7 mV | 90 ns, 55.6 mV |
+| worst step phase and its excursion, 0.60 V | 60 ns, 49.3 mV | 20 ns, 48.8 mV | 60 ns, 51.3 mV |
+| CPU time of the bench | 4 min 39 s | 7 min 53 s | 9 min 33 s |
+
+The step's excursion moves by less than about 1 mV across the ten phases. At fast in the 0.60 V range the sweep did not settle at 984.8 uA within 3 ms: it stayed at code 22 with VOUT 22.4 mV low, 94 mV of ripple and VOUT 16.6 mV outside the window. In the 0.60 V range the fine loop hunts at light load at every corner. At tt, 20 uA, it sweeps its whole range and carries between codes 7 and 8 about every 17 us, with no halt or boost, so the pulse and the step from 20 uA in that range never meet the bench's settling test. Only the tt run is in CI (rows model_sweep_0v75, model_sweep_0v60, model_sweep_margin, model_search_0v60 and model_pulse of `signoff/saicap.toml`), because the sweep costs up to 10 CPU minutes a corner. The transistor step at fast took 35 minutes and so cannot take its phase from the model within CI either.
+
 ## Halt latch set by the level of OVER
 
 The halt latch was a flop clocked by OVER with MID on its asynchronous clear, so while MID was high the clear held it and the edge of OVER did nothing. It is now the kit's dfbbp with OVER on its asynchronous set, which wins over the clear, and MID on the clear. It still loads the release on the rising edge of OVER, which changes nothing while the set holds. HALT is taken from the latch's inverted output, which saved an OR gate, and the controller is 78 cells and 1066 MOSFETs (`make ctrl`). The logic bench case `over_during_mid` (OVER raised while MID is held high) failed on the old latch and passes on the new one, and the sequence checks `halt_while_mid_high`, `halt_while_mid_high_presets_mid` and `halt_while_mid_high_steps_once` do the same on the RTL and on the synthesised cells (`make test`, 111 passed, 0 failed).
@@ -222,6 +239,10 @@ With the capacitors settled on their restart phases no cell delivers charge unti
 
 A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, decision, pump and code nodes saved, gave -16.73 mV and shows the whole sequence. The start step chose code 18 at 0.693 V, 1.12 times the mid-range frequency of that code, which is almost the worst case of 1.127. The 5 ns reset preset VCTRL to 0.655 V. At reset release the ten flying capacitors, all at half the supply, delivered a 31 mA burst from VIN and lifted VOUT 18 mV within 3 ns. The first decision therefore went down, two acquisition pulses took VCTRL to 0.625 V, and the first reversal came as VOUT fell back through the target at 0.12 us. One acquisition pulse up brought VCTRL to 0.643 V, the tracking gear took over at 0.23 us with VCTRL 50 mV below its need, and it climbed about 1.2 mV a cycle, reaching 0.665 V at 2 us with VOUT 12 to 20 mV low throughout. A separate run of the ladder, the MID comparator and the StrongARM with VOUT ramped through the target (decision turning points 0.63 and 0.37 mV above the target at tt, 1.62 and 0.38 mV at fast) showed that the decision turns within 2 mV of the target, so the offset is the start, not the comparator. No start from reset avoids this, because the reset always presets mid-range and the release always enters the acquisition gear, so the row at fast waits for a loop that leaves the acquisition gear on a later reversal or has a middle gear. Both need flops beyond the 80-cell budget of the controller (78 cells are used).
 
+## Load step at fast through boost and halt cycles
+
+The step bench at fast in the 0.75 V range was run outside CI with its time limit raised from 15 to 90 minutes in a copy of the configuration (`signoff sim` of step, 78-cell controller, 24-MOSFET cell driver, the VCO before its last full-scale trim). The transient took 2126 s and the whole bench 2185 CPU seconds, so it cannot finish within the 30 minutes a run either. The 2 mA step at 0.3 us took VOUT to -71 mV, the boost then overshot to +112.5 mV, and for the 2 us at 2 mA the converter cycled between boosts and halts with VOUT between -38 and +108 mV. Each restart at Vmid let VOUT fall at 1 mV/ns while MID and the ring restart took their time, so VOUT passed Vbot, UNDER boosted again and code 31 overshot again. When the load stepped back, VOUT sat 81 mV above the target and fell at the 20 uA rate of 9 mV a microsecond, so it reached Vmid only 8.7 us later. No restart came before the second step, and the bench stopped with that error after printing 112.48 mV. The causes are the comparator delays that are still open rows: OVER's fast mode takes 8.4 to 9.9 ns against 3 ns, and MID and UNDER 15 to 19 ns against 20 and 10 ns. The bench's fixed time for the second step also assumes halts of about 3.5 us after the step back, which a large overshoot breaks.
+
 ## Crossed corners
 
 Each block bench of `signoff/blocks.toml` (without the 40-sample StrongARM row), with `benches/strongarm.sp`, `benches/sc_cell_halt.sp`, `benches/sc_rout.sp` and `benches/window_comparator.sp`, was run once outside CI on the schematics at eight crossings that the specification's ranges allow: ss at 1.62 V and 85 C, ff at 1.98 V and -20 C, ff at 1.62 V and 85 C, ss at 1.98 V and -20 C, ss with low resistors and high capacitors at 1.62 V and -20 C, ff with high resistors and low capacitors at 1.98 V and 85 C, and fs and sf at 1.8 V and 27 C. The runs took 96 CPU minutes with two simulations at a time. The locked corners are unchanged. The ladder taps, the comparator edges, crossings and supply current, the dead time and HALT to switches open, the pump's gears and its mid-range and minimum presets, and the trip of one comparator alone are met at every crossing. Five failures are new.
@@ -232,6 +253,8 @@ Each block bench of `signoff/blocks.toml` (without the 40-sample StrongARM row),
 - OVER in fast mode shifts its trip by 3.60 mV at fs in the 0.60 V range, where the tail at 1.15 V leaves the input pair about 0.22 V and the gain falls from about 54 to 13.
 
 The open block rows get worse at some crossings: UNDER takes up to 19.1 ns and fast mode up to 10.8 ns, and in the 0.75 V range a code step up settles to 5.2% with 2.25% the wrong way. Every new failure is listed in `signoff/pending`.
+
+After the VCO's range scaling moved to its last mirror, vco_settle in the 0.75 V range was run again at sf, 1.8 V, 27 C and at ff, 1.62 V, 85 C. A step from code 20 to 19 is now 0.43% off after 30 ns at sf, where it was 78%, and every settling row is met at both crossings. At ff, 1.62 V, 85 C `benches/vco_ends.sp` still finds no P0 edge at code 31 at fine minimum, because the Schmitt stages do not swing there.
 
 ## Recorded runs outside CI
 
