@@ -30,24 +30,25 @@ Converter figures come from the whole converter at transistor level, with the dr
 
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
-| function_typical | within 10 mV | -6.16 mV | tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | -6.16 mV at tt, -14.31 mV at fast | 1 mA, 0.75 V | missed at fast; slow ends at the bench's 30 minutes |
-| efficiency_1ma | at least 55% | 65.3% at tt, 60.6% at fast | 1 mA, 0.75 V | open: slow ends at 30 minutes |
-| efficiency_1ma_stretch | at least 65% | 65.3% at tt, 60.6% at fast | 1 mA, 0.75 V | stretch, missed at fast |
-| vout_2ma | within 10 mV | +0.31 mV at tt, -4.89 mV at fast (0.75 V); +6.76 mV at tt, +3.91 mV at slow, -18.89 mV at fast (0.60 V) | 2 mA | missed at fast, 0.60 V; slow, 0.75 V ends at 30 minutes |
-| ripple_2ma | at most 15 mV | 6.53 mV at tt, 11.0 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
-| ripple_2ma_stretch | at most 8 mV | 6.53 mV at tt, 11.0 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
-| loop_stability | at least 10 mV | 31.6 mV at tt, 24.3 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
-| load_step | at most 65 mV | no figure | step bench | open: every corner ends at the bench's 15 minutes |
-| model_agreement | within 10 mV | no figure | step bench | open: the step bench runs no model step yet |
-| startup | at most 2 us | 0.042 us at tt, 0.081 us at slow, 0.032 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
-| input_current_20ua | at most 80 uA | 52.9 uA | model, tt, 20 uA, 0.75 V | met |
+| function_typical | within 10 mV | +1.27 mV | tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | +1.27 mV at tt, +2.32 mV at slow, -1.69 mV at fast | 1 mA, 0.75 V | met |
+| efficiency_1ma | at least 55% | 65.18% at tt, 62.22% at slow, 61.34% at fast | 1 mA, 0.75 V | met |
+| efficiency_1ma_stretch | at least 65% | 65.18% at tt, 62.22% at slow, 61.34% at fast | 1 mA, 0.75 V | stretch, missed at slow and fast |
+| vout_2ma | within 10 mV | +1.05 mV at tt, +1.95 mV at fast (0.75 V); +1.87 mV at tt, +1.75 mV at slow, +2.44 mV at fast (0.60 V) | 2 mA | open: slow, 0.75 V ends at the bench's 30 minutes |
+| ripple_2ma | at most 15 mV | 8.16 mV at tt, 10.26 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
+| ripple_2ma_stretch | at most 8 mV | 8.16 mV at tt, 10.26 mV at fast | 2 mA, 0.75 V | stretch, missed |
+| loop_stability | at least 10 mV | 30.2 mV at tt, 28.4 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
+| load_step | at most 65 mV | no figure in CI; 112.48 mV at fast, 0.75 V outside CI | step bench | open: every corner ends at the bench's 15 minutes |
+| model_agreement | within 10 mV | no figure | step bench | open: the transistor step does not finish |
+| startup | at most 2 us | 0.046 us at tt, 0.124 us at slow, 0.035 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
+| input_current_20ua | at most 80 uA | 53.87 uA | model, tt, 20 uA, 0.75 V | met |
 | threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 6.96 mV | slow, -20 C, 0.75 V | met |
 | threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -8.11 mV | slow, -20 C, 0.60 V | met |
-| logic_bench | no failed case | 0 of 19 | Icarus, RTL and model | met |
+| logic_bench | no failed case | 0 of 20 | Icarus, RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
-| flow_setup, flow_hold | at least 0 ns | 34.48 ns, 0.166 ns | routed controller, slow and fast, 5% derate | met |
+| flow_setup, flow_hold | at least 0 ns | 34.74 ns, 0.182 ns | routed controller, slow and fast, 5% derate | met |
 | flow_route | no violation | 0 | routed controller | met |
+| model sweep, search and pulse (project rows) | every load settles, margin at least 10 mV, pulse within 65 mV | 0 and 0 unsettled of 40, 14.94 mV, 50.10 mV | model, tt, both ranges | met at tt; slow and fast outside CI |
 
 The block configurations hold the budgets that the converter rows rest on.
 
@@ -60,11 +61,13 @@ The block configurations hold the budgets that the converter rows rest on.
 | comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | 0.13 ns at most, one crossing, 22.6 uA | met |
 | comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V; one comparator extracted 0.90 mV at slow | fast mode missed |
 | charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.80 to 4.15%, 0.28 to 0.31%, met | met |
-| VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | met in part in the 0.75 V range, missed in the 0.60 V range | missed |
+| VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | every row met in the 0.75 V range; in the 0.60 V range wrong way 0.40% and boost 3.10 ns at worst, code steps 13.4 to 16.4% and fine 62.5 ns | code steps and fine settling missed in the 0.60 V range |
+| VCO ends at fine minimum | code 31 at least 70 MHz at slow and at most 110 MHz at fast, code 0 at most 73 kHz | 71.4 MHz, 100.6 MHz, 48.3 kHz at worst | met |
+| controller presets on the kit cells | preset_mid at most 0.1 V while stepping to a high preset | 0.95 mV at worst | met |
 | drawn blocks | zero DRC errors, LVS match | window comparator 9620 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
 | planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps | met |
 
-The whole `.ci/run` took 1 hour 14 minutes 46 seconds on 8 cores and 306 CPU minutes, over the budget of 200 CPU minutes, although 14 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
+The whole `.ci/run` took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 

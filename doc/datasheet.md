@@ -67,28 +67,33 @@ Source "extracted" is the whole converter at transistor level with the drawn cor
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| function_typical, mean VOUT error at 1 mA, 0.75 V | within 10 mV | -6.16 mV | tt | extracted |
-| function, as above | within 10 mV | -6.16 mV, -14.31 mV (missed), slow not finished | tt, fast, slow | extracted |
-| vout_2ma, 0.75 V range | within 10 mV | +0.31 mV, -4.89 mV, slow not finished | tt, fast, slow | extracted |
-| vout_2ma, 0.60 V range | within 10 mV | +6.76 mV, +3.91 mV, -18.89 mV (missed) | tt, slow, fast | extracted |
-| ripple_2ma, 0.75 V range | at most 15 mV (8 mV stretch) | 6.53 mV, 11.0 mV | tt, fast | extracted |
-| efficiency_1ma, 0.75 V range | at least 55% (65% stretch) | 65.3%, 60.6% | tt, fast | extracted |
-| loop_stability, window margin at 2 mA | at least 10 mV | 31.6 mV, 24.3 mV | tt, fast | extracted |
+| function_typical, mean VOUT error at 1 mA, 0.75 V | within 10 mV | +1.27 mV | tt | extracted |
+| function, as above | within 10 mV | +1.27 mV, +2.32 mV, -1.69 mV | tt, slow, fast | extracted |
+| vout_2ma, 0.75 V range | within 10 mV | +1.05 mV, +1.95 mV, slow not finished | tt, fast, slow | extracted |
+| vout_2ma, 0.60 V range | within 10 mV | +1.87 mV, +1.75 mV, +2.44 mV | tt, slow, fast | extracted |
+| ripple_2ma, 0.75 V range | at most 15 mV (8 mV stretch) | 8.16 mV, 10.26 mV, slow not finished | tt, fast, slow | extracted |
+| efficiency_1ma, 0.75 V range | at least 55% (65% stretch) | 65.18%, 62.22%, 61.34% | tt, slow, fast | extracted |
+| loop_stability, window margin at 2 mA | at least 10 mV | 30.2 mV, 28.4 mV, slow not finished | tt, fast, slow | extracted |
 | loop_stability at 20 uA | at least 10 mV | not finished within 30 minutes | all | extracted |
 | load_step | at most 65 mV | not finished within 15 minutes | all | extracted |
-| startup, 0.60 V range | at most 2 us | 0.042 us, 0.081 us, 0.032 us | tt, slow, fast | extracted |
+| startup, 0.60 V range | at most 2 us | 0.046 us, 0.124 us, 0.035 us | tt, slow, fast | extracted |
 | startup, 0.75 V range | at most 2 us | not finished within 15 minutes | all | extracted |
-| input_current_20ua | at most 80 uA | 52.9 uA | tt | model |
+| input_current_20ua | at most 80 uA | 53.87 uA | tt | model |
 | threshold_top, mean and 3 sigma of 40 samples | within 10 mV | 6.96 mV | slow, -20 and 85 C | extracted |
 | threshold_bottom, as above | within 10 mV | -8.11 mV | slow, -20 and 85 C | extracted |
-| logic_bench | no failed case | 0 of 19 | none | model and RTL |
-| flow_setup, flow_hold | at least 0 ns | 34.48 ns, 0.166 ns | slow and fast, 5% derate | flow |
+| logic_bench | no failed case | 0 of 20 | none | model and RTL |
+| flow_setup, flow_hold | at least 0 ns | 34.74 ns, 0.182 ns | slow and fast, 5% derate | flow |
 | flow_route | no violation | 0 | none | flow |
 | StrongARM offset, mean and 3 sigma of 40 samples | within 6 mV | -4.92 mV | slow | extracted block |
 | comparator delay, UNDER, OVER, MID from 35 mV at 1 mV/ns | 10, 12, 20 ns | 16.8, 19.1, 16.8 ns at worst (UNDER and OVER missed) | all | schematic |
 | comparator fast mode at 5 mV/ns | 3 ns | 9.9 ns at worst (missed) | all | schematic |
+| VCO settling, 0.75 V range: code step, wrong way, fine, boost | 3% in 30 ns, 1%, 30 ns, 6 ns | 2.06%, 0.37%, 29.5 ns, 1.04 ns at worst | all | schematic |
+| VCO settling, 0.60 V range | as above | 16.4%, 0.40%, 62.5 ns, 3.10 ns at worst (code step and fine missed) | all | schematic |
+| VCO code 31 at fine minimum, 0.75 V range | at least 70 MHz, at most 110 MHz | 71.4 MHz, 100.6 MHz | slow, fast | schematic |
+| VCO code 0 at fine minimum, 0.75 V range | at most 73 kHz | 48.3 kHz at worst | all | schematic |
+| model sweep, 40 loads a range, and searches below 2 mA | every load settles, margin at least 10 mV | all settle, 14.94 mV | tt | model |
 
-At tt and 1 mA the run settles at -6.16 mV with 8.8 mV of ripple, and the VCTRL record shows the tracking gear still climbing at 0.3% a cycle after the acquisition gear's first reversal (below). The model's efficiency and ripple against load at tt follow.
+At tt and 1 mA the run settles at +1.27 mV with 6.0 mV of ripple (below). The model's efficiency and ripple against load at tt follow.
 
 ![closed loop at tt, 1 mA](plots/closed_loop_tt.png)
 

@@ -84,7 +84,7 @@ With RANGE dividing the DAC's head current, every node of the chain (NA, PB, NC,
 - Bit 2's gate switch was a PMOS passing PB, which sits near 0.6 V at slow, 1.62 V. It stayed off and left the extras' gate floating at 0.75 to 0.88 V, so at slow after a step down code 19 drew 2.3 times its current, 95% off.
 - BOOST in the 0.60 V range reached 0.889 of full scale at fast, just short of 90%.
 
-RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.75 V range) and the boost mirror (22 units, and 66 more), so the chain carries its full current in both ranges. BP and BN carry twice the ring current. The extra units of bits 1 to 3 keep their gates on the diode node and only their drains are switched. Bit 2's switch is a transmission gate, and bit 4's PMOS switches have NMOS partners for the same low-voltage reason, which is not yet checked below code 16 at slow. In the 0.75 V range every settling row is met at tt, slow and fast (code step up 1.25, 0.27 and 1.29%, down 0.50, 2.01 and 0.95%, no wrong-way dip, fine time constant 25.5, 30.0 and 22 ns, BOOST 0.79, 1.03 and 0.66 ns; `signoff sim` of vco_settle). In the 0.60 V range the wrong-way dip (at most 0.40%) and BOOST (at most 3.08 ns) are met at every corner. The code steps (13.2 to 16.5%) and the fine time constant (52.5 to 62.5 ns) are not, because the bench averages the ring bias over one cell interval, which is 58 ns at codes 19 and 20 in that range, so even an instant step reads about 10.4% up, 13.2% down and 40 ns. A scratch deck with a 3 ns window ending 30 ns after the step read 2.34, 1.89 and 2.78% up, 1.68, 0.55 and 0.91% down and 21, 26.5 and 16.5 ns at tt, slow and fast, with 1 to 2% of ripple from ring edges in such a short window, so the bench keeps its cell-interval window and those rows stay open. The cost is supply current: the VCO and its tap buffers draw 9.81 uA at code 8 at tt (8.3 uA before, against a budget of about 7 uA) and 7.12 uA in the 0.60 V range (3.95 uA before). Code 31 at fine minimum is 89.4 MHz and code 0 38.1 kHz at tt in the 0.75 V range (`benches/vco_curve.sp`).
+RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.75 V range) and the boost mirror (22 units, and 66 more), so the chain carries its full current in both ranges. BP and BN carry twice the ring current. The extra units of bits 1 to 3 keep their gates on the diode node and only their drains are switched. Bit 2's switch is a transmission gate, and bit 4's PMOS switches have NMOS partners for the same low-voltage reason, which is not yet checked below code 16 at slow. In the 0.75 V range every settling row is met at tt, slow and fast (code step up 1.25, 0.27 and 1.29%, down 0.50, 2.01 and 0.95%, no wrong-way dip, fine time constant 25.5, 30.0 and 22 ns, BOOST 0.79, 1.03 and 0.66 ns; `signoff sim` of vco_settle). In the 0.60 V range the wrong-way dip (at most 0.40%) and BOOST (at most 3.08 ns) are met at every corner. The code steps (13.2 to 16.5%) and the fine time constant (52.5 to 62.5 ns) are not, because the bench averages the ring bias over one cell interval, which is 58 ns at codes 19 and 20 in that range, so even an instant step reads about 10.4% up, 13.2% down and 40 ns. A scratch deck with a 3 ns window ending 30 ns after the step read 2.34, 1.89 and 2.78% up, 1.68, 0.55 and 0.91% down and 21, 26.5 and 16.5 ns at tt, slow and fast, with 1 to 2% of ripple from ring edges in such a short window, so the bench keeps its cell-interval window and those rows stay open. The cost is supply current: the VCO and its tap buffers draw 9.81 uA at code 8 at tt (8.3 uA before, against a budget of about 7 uA) and 7.12 uA in the 0.60 V range (3.95 uA before). `benches/vco_ends.sp` then read code 31 at fine minimum at 67.1 MHz at slow, below the 70 MHz that headroom at 2 mA needs, so the last mirror's range units went from 18 to 20 and the boost mirror's from 66 to 72. Code 31 at fine minimum is now 71.4 MHz at slow and 100.6 MHz at fast, and code 0 at fine minimum 48.3 and 30.2 kHz (rows vco_top_slow, vco_top_fast and vco_bottom of `signoff/blocks.toml`), and every settling row of the 0.75 V range is still met at the three corners. The full curve at tt in the 0.75 V range (`benches/vco_curve.sp`, 7 CPU minutes) gives 96.4 MHz at code 31 and 41.2 kHz at code 0 at fine minimum, code steps of 1.163 to 1.344, a fine span of at least 1.570, at least 20.7% overlap between codes, and 10.13 uA of VCO supply at code 8. With this VCO the closed_loop run at tt, 1 mA, 0.75 V gave +1.27 mV, 6.02 mV of ripple and 65.18% efficiency (`signoff sim`).
 
 ## Window comparator recovery from overdrive
 
@@ -198,7 +198,7 @@ At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 1 hour 14 minutes 46 seconds on 8 cores and 306 CPU minutes (18204 s user, 181 s system), against a budget of 200 CPU minutes and 30 minutes a run. Two simulations outside CI shared the machine for its whole length. Fourteen converter runs end at their time limits, so without the limits it would cost far more. The previous clean-clone run took 260 CPU minutes; the drawn core's extraction, the model, the flow and the three block configurations were added since. The table gives the cost of each bench in that run.
+The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes (17340 s user, 174 s system), against a budget of 200 CPU minutes and 30 minutes a run. A step bench outside CI shared the machine for the first 40 minutes. Thirteen converter runs end at their time limits (the three 20 uA points and slow 2 mA at 0.75 V in closed_loop, the six step runs and the three start-ups in the 0.75 V range), so without the limits it would cost far more. The slow 1 mA point now finishes, in 1634 s of transient. The run before took 1 hour 14 minutes 46 seconds and 306 CPU minutes with fourteen runs at their limits. The table gives the cost of each bench in that earlier run.
 
 | Bench | Runs | Simulated | Wall time a run (8 cores shared) |
 |---|---|---|---|
@@ -237,11 +237,11 @@ The mean error at 1 mA over the second microsecond depends on how the run starts
 
 With the capacitors settled on their restart phases no cell delivers charge until its next edge, so VOUT fell 18 mV in the first 40 ns at tt. The gear then stepped VCTRL up six times, from 0.693 to 0.797 V, before the first reversal at 0.65 us, and the tracking gear brought it only to 0.765 V by 2 us, with VOUT 14.6 mV high. The reset holds RST_N low for 5 ns and presets VCTRL toward mid-range, but at fast 0.703 V fell only to 0.662 V in that time, so the VCTRL between the presets still helps. The runs use half the supply and VCTRL between the presets. On the 110-cell controller with the schematic core the same start gave -6.21 and -14.36 mV, within 0.13 mV of the table. The clean-clone sign-off run, on the mended 79-cell controller, gave -6.16 and -14.31 mV. Fast at 1 mA still misses at -14.49 mV. These are the third and fourth attempts on that point, and the row stays in `signoff/pending` with that figure. A lasting fix is in the loop, not the bench: the gear's overshoot grows with the three cycles that VOUT takes to answer a step, and a middle gear after the first reversal, or a start from the model's settled point, would shorten the tracking that follows.
 
-A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, decision, pump and code nodes saved, gave -16.73 mV and shows the whole sequence. The start step chose code 18 at 0.693 V, 1.12 times the mid-range frequency of that code, which is almost the worst case of 1.127. The 5 ns reset preset VCTRL to 0.655 V. At reset release the ten flying capacitors, all at half the supply, delivered a 31 mA burst from VIN and lifted VOUT 18 mV within 3 ns. The first decision therefore went down, two acquisition pulses took VCTRL to 0.625 V, and the first reversal came as VOUT fell back through the target at 0.12 us. One acquisition pulse up brought VCTRL to 0.643 V, the tracking gear took over at 0.23 us with VCTRL 50 mV below its need, and it climbed about 1.2 mV a cycle, reaching 0.665 V at 2 us with VOUT 12 to 20 mV low throughout. A separate run of the ladder, the MID comparator and the StrongARM with VOUT ramped through the target (decision turning points 0.63 and 0.37 mV above the target at tt, 1.62 and 0.38 mV at fast) showed that the decision turns within 2 mV of the target, so the offset is the start, not the comparator. No start from reset avoids this, because the reset always presets mid-range and the release always enters the acquisition gear, so the row at fast waits for a loop that leaves the acquisition gear on a later reversal or has a middle gear. Both need flops beyond the 80-cell budget of the controller (78 cells are used).
+A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, decision, pump and code nodes saved, gave -16.73 mV and shows the whole sequence. The start step chose code 18 at 0.693 V, 1.12 times the mid-range frequency of that code, which is almost the worst case of 1.127. The 5 ns reset preset VCTRL to 0.655 V. At reset release the ten flying capacitors, all at half the supply, delivered a 31 mA burst from VIN and lifted VOUT 18 mV within 3 ns. The first decision therefore went down, two acquisition pulses took VCTRL to 0.625 V, and the first reversal came as VOUT fell back through the target at 0.12 us. One acquisition pulse up brought VCTRL to 0.643 V, the tracking gear took over at 0.23 us with VCTRL 50 mV below its need, and it climbed about 1.2 mV a cycle, reaching 0.665 V at 2 us with VOUT 12 to 20 mV low throughout. A separate run of the ladder, the MID comparator and the StrongARM with VOUT ramped through the target (decision turning points 0.63 and 0.37 mV above the target at tt, 1.62 and 0.38 mV at fast) showed that the decision turns within 2 mV of the target, so the offset is the start, not the comparator. No start from reset avoids this, because the reset always presets mid-range and the release always enters the acquisition gear, so the row at fast waits for a loop that leaves the acquisition gear on a later reversal or has a middle gear. Both need flops beyond the 80-cell budget of the controller (78 cells are used). In the clean-clone `.ci/run` after the VCO's full-scale trim, the start step found code 20 at 0.682 V at tt, just below the mid-range preset of 0.693 V, and the function row read +1.27 mV at tt, +2.32 mV at slow and -1.69 mV at fast, all met. Each run still enters the acquisition gear from reset, so the figure at a corner rests on how far the needed frequency lies from the start code's mid-range preset (at most 12.7%), and a change to the VCO's curve can move it again.
 
 ## Load step at fast through boost and halt cycles
 
-The step bench at fast in the 0.75 V range was run outside CI with its time limit raised from 15 to 90 minutes in a copy of the configuration (`signoff sim` of step, 78-cell controller, 24-MOSFET cell driver, the VCO before its last full-scale trim). The transient took 2126 s and the whole bench 2185 CPU seconds, so it cannot finish within the 30 minutes a run either. The 2 mA step at 0.3 us took VOUT to -71 mV, the boost then overshot to +112.5 mV, and for the 2 us at 2 mA the converter cycled between boosts and halts with VOUT between -38 and +108 mV. Each restart at Vmid let VOUT fall at 1 mV/ns while MID and the ring restart took their time, so VOUT passed Vbot, UNDER boosted again and code 31 overshot again. When the load stepped back, VOUT sat 81 mV above the target and fell at the 20 uA rate of 9 mV a microsecond, so it reached Vmid only 8.7 us later. No restart came before the second step, and the bench stopped with that error after printing 112.48 mV. The causes are the comparator delays that are still open rows: OVER's fast mode takes 8.4 to 9.9 ns against 3 ns, and MID and UNDER 15 to 19 ns against 20 and 10 ns. The bench's fixed time for the second step also assumes halts of about 3.5 us after the step back, which a large overshoot breaks.
+The step bench at fast in the 0.75 V range was run outside CI with its time limit raised from 15 to 90 minutes in a copy of the configuration (`signoff sim` of step, 78-cell controller, 24-MOSFET cell driver, the VCO before its last full-scale trim). The transient took 2126 s and the whole bench 2185 CPU seconds, so it cannot finish within the 30 minutes a run either. The 2 mA step at 0.3 us took VOUT to -71 mV, the boost then overshot to +112.5 mV, and for the 2 us at 2 mA the converter cycled between boosts and halts with VOUT between -38 and +108 mV. Each restart at Vmid let VOUT fall at 1 mV/ns while MID and the ring restart took their time, so VOUT passed Vbot, UNDER boosted again and code 31 overshot again. When the load stepped back, VOUT sat 81 mV above the target and fell at the 20 uA rate of 9 mV a microsecond, so it reached Vmid only 8.7 us later. No restart came before the second step, and the bench stopped with that error after printing 112.48 mV. The causes are the comparator delays that are still open rows: OVER's fast mode takes 8.4 to 9.9 ns against 3 ns, and MID and UNDER 15 to 19 ns against 20 and 10 ns. The bench's fixed time for the second step also assumes halts of about 3.5 us after the step back, which a large overshoot breaks. The same bench at tt, started alongside and sharing the machine with a clean-clone `.ci/run` for its last 40 minutes, had not finished after its 90 minutes.
 
 ## Crossed corners
 
