@@ -97,7 +97,7 @@ Second review
      - Fast corner, 0.60 V, near 2 mA. One coarse step can take VOUT from a halt at Vtop to below Vbot before the fine loop corrects 1.5%, so the search restarts from code 31 without end.
      - serious
      - Every code has two starting points 1.127 apart, a high VCTRL preset first and mid-range after the next halt (finding 21).
-     - The controller sequence bench (``high_to_mid_keeps_code``, ``high_preset_at_once``). The model's fine load sweep does not exist yet and is listed in ``signoff/pending``.
+     - The controller sequence bench (``high_to_mid_keeps_code``, ``high_preset_at_once``). The model bench searches from START_CODE 31 at six loads from 1.90 to 2.00 mA in the 0.60 V range (row model_search_0v60) and sweeps 40 loads in each range (rows model_sweep_0v75, model_sweep_0v60 and model_sweep_margin), at tt in CI. At slow and fast the sweep ran outside CI, and at fast in the 0.60 V range one load (984.8 uA) did not settle, which ``signoff/pending`` lists as review_14.
    * - 15
      - Fast corner, 2 mA step with code 31 loaded. OVER leaves its fast mode at the first halt while the array still runs near full scale, so the second overshoot reaches 75 to 85 mV.
      - serious
@@ -147,7 +147,7 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - At 0.3% a clock cycle the fine loop takes up only 4.6% of start error at 2 mA before VOUT leaves the window, while a coarse step leaves up to 20%.
      - serious
      - Each code has two presets (high at 1.127 times mid-range, then mid-range), so the search moves in sub-steps of 1.127. The pump has an acquisition gear of at least 3.3% a cycle at codes 16 and above until the decision first reverses.
-     - ``benches/charge_pump.sp`` (``acq_up_pct``, ``track_up_pct``), ``closed_loop`` at 2 mA at every corner, and the controller sequence bench (gears and presets). The logic bench case ``gears`` (row logic_bench). The model's fine load sweep at every corner and range is not run yet.
+     - ``benches/charge_pump.sp`` (``acq_up_pct``, ``track_up_pct``), ``closed_loop`` at 2 mA at every corner, and the controller sequence bench (gears and presets). The logic bench case ``gears`` (row logic_bench). The model's fine load sweep in both ranges (rows model_sweep_0v75, model_sweep_0v60 and model_sweep_margin at tt in CI, slow and fast outside CI and recorded in ``doc/design_notes.md``).
    * - 22
      - Typical, 2 mA. The start point put VCTRL inside the high rail detector's range, so the loop first carried the code up.
      - minor
@@ -177,7 +177,7 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Fast corner, a 2 mA pulse of 100 ns. The halt that follows lasts about 3 us, OVER's fast mode ran out during it, and the restart near 106 MHz met the slow OVER (peak 69 to 94 mV).
      - serious
      - Only running cycles count toward the 16 cycles of fast mode, and after a boost the next sub-step is code 30 at mid-range.
-     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The logic bench case ``fast_mode_16_cycles`` (row logic_bench). The load pulse in the model's sweep is not built, and the recorded make target has not been run.
+     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The logic bench case ``fast_mode_16_cycles`` (row logic_bench). The model bench runs the 100 ns pulse from the settled 20 uA point in both ranges (row model_pulse, 50.10 mV at tt in the 0.75 V range). The transistor pulse at fast, 0.75 V did not finish within 120 minutes outside CI.
    * - 28
      - The CPU time of the sign-off did not add up: about 215 CPU minutes in all, and 36 minutes for the fast 20 uA run alone.
      - serious
