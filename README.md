@@ -67,7 +67,7 @@ The block configurations hold the budgets that the converter rows rest on.
 | drawn blocks | zero DRC errors, LVS match | window comparator 9620 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
 | planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps | met |
 
-The whole `.ci/run` took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
+The whole `.ci/run` took 1 hour 4 minutes 18 seconds on 8 cores and 294 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 

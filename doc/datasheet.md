@@ -109,7 +109,7 @@ The plots are written by `doc/plots.py` (`make plots`) from the sign-off run's f
 
 ## Controller
 
-The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd, mapped to minimise MOSFETs, and written as a SPICE subcircuit of the kit's cells for the transistor runs. `make flow` takes the same netlist through the kit's stock OpenROAD flow with the slow and fast corners and a 5% derate. The routed netlist holds nine clock buffers, three buffers and one hold cell beyond the synthesised one, which the transistor runs do not contain.
+The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd, mapped to minimise MOSFETs, and written as a SPICE subcircuit of the kit's cells for the transistor runs. `make flow` takes the same netlist through the kit's stock OpenROAD flow with the slow and fast corners and a 5% derate. The routed netlist holds nine clock buffers, two buffers and one hold cell beyond the synthesised one, which the transistor runs do not contain.
 
 ## Known limitations
 

@@ -126,7 +126,7 @@ The three kit cells are placed by name in small helper modules for synthesis, an
 
 ## Controller through the stock flow
 
-`tcl/flow.tcl` takes the synthesised netlist (`build/ctrl/saicap_ctrl.v`, through `SYNTH_NETLIST_FILES`) through the kit's stock OpenROAD flow on sky130hd with `CORNERS = slow fast` (the ss -40 C 1.60 V and ff -40 C 1.95 V libraries), a 5% derate and a hold margin of 0.05 ns. On the 79-cell controller `make flow` gave a setup slack of 34.48 ns at slow, a hold slack of 0.166 ns at fast and no router, antenna or KLayout DRC violations, in 354 CPU seconds, and the clean-clone `.ci/run` gave the same figures. The DECISION input's minimum delay of 0.5 ns is taken from the StrongARM's fastest output after CLK (0.62 ns at ff, 1.98 V, -20 C). OVER, MID, UNDER and the rail flags are asynchronous to CLK and START_CODE is static, so they carry no hold check. On the 79-cell controller the routed netlist (`make flow`, `6_final.v`) holds nine clkbuf_8 in the clock trees, three buf_4 and one dlygate4sd3_1 hold cell beyond the synthesised netlist, and no cell was resized. The converter benches simulate `build/ctrl/saicap_ctrl.spice`, which lacks these thirteen cells. The registers clocked by OVER, the latched halt, the stepping flag, the ripple counter and the pump pulses are not timed by STA, and their timing rests on the sequence bench.
+`tcl/flow.tcl` takes the synthesised netlist (`build/ctrl/saicap_ctrl.v`, through `SYNTH_NETLIST_FILES`) through the kit's stock OpenROAD flow on sky130hd with `CORNERS = slow fast` (the ss -40 C 1.60 V and ff -40 C 1.95 V libraries), a 5% derate and a hold margin of 0.05 ns. On the 79-cell controller `make flow` gave a setup slack of 34.48 ns at slow, a hold slack of 0.166 ns at fast and no router, antenna or KLayout DRC violations, in 354 CPU seconds, and the clean-clone `.ci/run` gave the same figures. The DECISION input's minimum delay of 0.5 ns is taken from the StrongARM's fastest output after CLK (0.62 ns at ff, 1.98 V, -20 C). OVER, MID, UNDER and the rail flags are asynchronous to CLK and START_CODE is static, so they carry no hold check. On the 79-cell controller the routed netlist (`make flow`, `6_final.v`) holds nine clkbuf_8 in the clock trees, three buf_4 and one dlygate4sd3_1 hold cell beyond the synthesised netlist, and no cell was resized. The converter benches simulate `build/ctrl/saicap_ctrl.spice`, which lacks these thirteen cells. The registers clocked by OVER, the latched halt, the stepping flag, the ripple counter and the pump pulses are not timed by STA, and their timing rests on the sequence bench. On the 78-cell controller with the level-set halt latch, the clean-clone `.ci/run` gave a setup slack of 34.74 ns and a hold slack of 0.182 ns with no violation, and the routed netlist holds nine clkbuf_8, two buf_4 and one dlygate4sd3_1 beyond the synthesised one.
 
 ## Core drawn in Magic
 
@@ -198,7 +198,7 @@ At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes (17340 s user, 174 s system), against a budget of 200 CPU minutes and 30 minutes a run. A step bench outside CI shared the machine for the first 40 minutes. Thirteen converter runs end at their time limits (the three 20 uA points and slow 2 mA at 0.75 V in closed_loop, the six step runs and the three start-ups in the 0.75 V range), so without the limits it would cost far more. The slow 1 mA point now finishes, in 1634 s of transient. The run before took 1 hour 14 minutes 46 seconds and 306 CPU minutes with fourteen runs at their limits. The table gives the cost of each bench in that earlier run.
+The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes (17340 s user, 174 s system), against a budget of 200 CPU minutes and 30 minutes a run. A step bench outside CI shared the machine for the first 40 minutes. Thirteen converter runs end at their time limits (the three 20 uA points and slow 2 mA at 0.75 V in closed_loop, the six step runs and the three start-ups in the 0.75 V range), so without the limits it would cost far more. The slow 1 mA point now finishes, in 1634 s of transient. A second clean-clone run on the final commit, with the machine to itself, gave the same figures in 1 hour 4 minutes 18 seconds and 294 CPU minutes (17448 s user, 165 s system). The run before took 1 hour 14 minutes 46 seconds and 306 CPU minutes with fourteen runs at their limits. The table gives the cost of each bench in that earlier run.
 
 | Bench | Runs | Simulated | Wall time a run (8 cores shared) |
 |---|---|---|---|
