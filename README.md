@@ -61,7 +61,7 @@ The block configurations hold the budgets that the converter rows rest on.
 | comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | 0.13 ns at most, one crossing, 22.6 uA | met |
 | comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V; one comparator extracted 0.90 mV at slow | fast mode missed |
 | charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.80 to 4.15%, 0.28 to 0.31%, met | met |
-| VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | every row met in the 0.75 V range; in the 0.60 V range wrong way 0.40% and boost 3.10 ns at worst, code steps 13.4 to 16.4% and fine 62.5 ns | code steps and fine settling missed in the 0.60 V range |
+| VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | every row met in the 0.75 V range; in the 0.60 V range wrong way 0.40% and boost 3.10 ns at worst, code steps 13.0 to 16.4% and fine 52.5 to 62.5 ns | code steps and fine settling missed in the 0.60 V range |
 | VCO ends at fine minimum | code 31 at least 70 MHz at slow and at most 110 MHz at fast, code 0 at most 73 kHz | 71.4 MHz, 100.6 MHz, 48.3 kHz at worst | met |
 | controller presets on the kit cells | preset_mid at most 0.1 V while stepping to a high preset | 0.95 mV at worst | met |
 | drawn blocks | zero DRC errors, LVS match | window comparator 9620 um2, StrongARM 25818 um2, ladder 24317 um2 | met |

@@ -143,13 +143,13 @@ The extracted comparator shifts its trip by 0.43 and 0.45 mV at tt (0.08 and 0.1
 
 The model shows the loop's slow settling too. After the descent at 1 mA with the fitted values, the acquisition gear ends at an early reversal and VOUT sits up to 30 mV high for several microseconds, so the model bench calls a point settled only when two averages over four output time constants agree within 1 mV. At 20 uA in the 0.60 V range the fine loop sweeps its whole range with nine carries while settled, and VOUT moves by 13 mV.
 
-`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions. First, preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells could be a runt into the pump. On the kit cells the stepping flag, clocked straight from CLK, falls before the high-preset state, clocked through the gate cell, rises, so there is no pulse. `benches/ctrl_presets.sp` (rows ctrl_preset_runt, ctrl_preset_high and ctrl_preset_mid of `signoff/blocks.toml`) steps the synthesised controller through both sub-steps of a code and reads preset_mid at 0.95 mV at tt and 0.71 mV at fast during the step to a high preset, against 0.1 V. It took 103 CPU seconds at fast. Second, OVER rising while MID was still high cleared the halt latch rather than setting it, and the rising edge of OVER was then lost. After a boost VOUT can pass from Vmid to Vtop in about 10 ns, faster than MID falls, so the overshoot went on unhalted.
+`tests/logic/logic_tb.sv` runs the model with the plan's nominal values through every case of the logic row, each printed as ok or FAIL, and `tcl/logic.tcl` prints the count of failed cases. On the 77-cell controller four cases failed (descent at 1 and 2 mA in the 0.75 V range, both presets of a code, and halts counted once), because that version took a step only every second clock cycle. Halts 110 to 170 ns apart then ran the 2-bit Gray count four ahead of the steps done, the count wrapped, and the pending steps were lost. The 110-cell controller passed every case. The step flag now samples the halts still waiting at every clock edge, and the done count advances on the falling clock edge of each flagged cycle, so halts one cycle apart give one step a cycle. The 79-cell controller passes every case (0 failures in the clean-clone `.ci/run`), and the sequence case `halts_on_consecutive_cycles` now catches the fault on the cells as well. Two hazards were found in both versions. First, preset_mid pulses for zero time at the clock edge that steps to a high preset, which in the cells could be a runt into the pump. On the kit cells the stepping flag, clocked straight from CLK, falls before the high-preset state, clocked through the gate cell, rises, so there is no pulse. `benches/ctrl_presets.sp` (rows ctrl_preset_runt, ctrl_preset_high and ctrl_preset_mid of `signoff/blocks.toml`) steps the synthesised controller through both sub-steps of a code and reads preset_mid at 0.95 mV at tt and 0.71 mV at fast during the step to a high preset, against 0.1 V. It took 103 CPU seconds at fast. Second, OVER rising while MID was still high cleared the halt latch rather than setting it (mended below).
 
 ## Cell driver with fewer devices
 
 Every device instance costs expansion and evaluation time in each converter run, and the ten cells held 440 MOSFETs and 40 MIM instances. The driver is now 24 MOSFETs a cell, where it was 40. A NOR of the phase and HALT gates the phase. The A side is a NOR of that gated phase, HALT and the S2 gate, followed by a predriver whose long NMOS sets the dead time, and S1 is driven from the S3 gate, so S1 closes right behind S3. The B side is a NAND of the gated phase and the S1 gate with a long NMOS stack, and drives S2 and S4 together. Each sensed signal is a switch gate itself. The four plates are one cap_mim_m3_1 instance with m = 4 and mult = 4, because the kit's mult enters only the mismatch term, and a current ramp gave 20.12 pF at tt, 17.84 pF at slow and 22.52 pF at fast, as the four instances did.
 
-| Figure (benches/sc_cell_halt.sp, benches/sc_rout.sp) | tt before | tt after | slow before | slow after | fast before | fast after |
+| Figure (`signoff sim` of benches/sc_cell_halt.sp and benches/sc_rout.sp at each corner) | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
 | least dead time, ns (0.3 to 1) | 0.501 | 0.418 | 0.800 | 0.541 | 0.372 | 0.366 |
 | largest dead time, ns | 0.524 | 0.611 | 0.832 | 0.890 | 0.392 | 0.502 |
@@ -198,7 +198,16 @@ At fast, 1 mA, 0.75 V (closed_loop from the interpolated start, code 18 at 0.703
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes (17340 s user, 174 s system), against a budget of 200 CPU minutes and 30 minutes a run. A step bench outside CI shared the machine for the first 40 minutes. Thirteen converter runs end at their time limits (the three 20 uA points and slow 2 mA at 0.75 V in closed_loop, the six step runs and the three start-ups in the 0.75 V range), so without the limits it would cost far more. The slow 1 mA point now finishes, in 1634 s of transient. A second clean-clone run on the final commit, with the machine to itself, gave the same figures in 1 hour 4 minutes 18 seconds and 294 CPU minutes (17448 s user, 165 s system). The run before took 1 hour 14 minutes 46 seconds and 306 CPU minutes with fourteen runs at their limits. The table gives the cost of each bench in that earlier run.
+The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores and 292 CPU minutes (17340 s user, 174 s system), against a budget of 200 CPU minutes and 30 minutes a run. A step bench outside CI shared the machine for the first 40 minutes. Thirteen converter runs end at their time limits (the three 20 uA points and slow 2 mA at 0.75 V in closed_loop, the six step runs and the three start-ups in the 0.75 V range), so without the limits it would cost far more. The slow 1 mA point now finishes, in 1634 s of transient. A second clean-clone run on the final commit, with the machine to itself, gave the same figures in 1 hour 4 minutes 18 seconds and 294 CPU minutes (17448 s user, 165 s system). The run before took 1 hour 14 minutes 46 seconds and 306 CPU minutes with fourteen runs at their limits. In the second run the closed_loop transients took these wall times, with eight simulations sharing the 8 cores, and each run spent about 2 more minutes in its start step.
+
+| Point | tt | slow | fast |
+|---|---|---|---|
+| 1 mA, 0.75 V | 444 s | 1579 s | 335 s |
+| 2 mA, 0.75 V | 911 s | over 30 min | 577 s |
+| 2 mA, 0.60 V | 413 s | 849 s | 305 s |
+| 20 uA, 0.75 V | over 30 min | over 30 min | over 30 min |
+
+The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six step runs and the three start-ups in the 0.75 V range end at their 15 minutes. The table below gives the cost of each bench in the earlier run.
 
 | Bench | Runs | Simulated | Wall time a run (8 cores shared) |
 |---|---|---|---|
