@@ -4,11 +4,19 @@ module saicap_model #(
     parameter real supply_voltage    = 0.0,
     parameter real reference_voltage = 0.0,
 
-    // vco, in each range
+    // vco: code 31 at the fine minimum and the five bits' steps, in each range
     parameter real top           = 0.0,
-    parameter real code_step     = 0.0,
     parameter real low_top       = 0.0,
-    parameter real low_code_step = 0.0,
+    parameter real bit_step0     = 0.0,
+    parameter real bit_step1     = 0.0,
+    parameter real bit_step2     = 0.0,
+    parameter real bit_step3     = 0.0,
+    parameter real bit_step4     = 0.0,
+    parameter real low_bit_step0 = 0.0,
+    parameter real low_bit_step1 = 0.0,
+    parameter real low_bit_step2 = 0.0,
+    parameter real low_bit_step3 = 0.0,
+    parameter real low_bit_step4 = 0.0,
     parameter real vco_supply    = 0.0,
     parameter real vco_charge    = 0.0,
 
@@ -77,7 +85,9 @@ module saicap_model #(
   initial begin
     vin  = supply_voltage;
     vref = reference_voltage;
-    if (supply_voltage <= 0 || reference_voltage <= 0 || top <= 0 || code_step <= 1 || vco_charge <= 0
+    if (supply_voltage <= 0 || reference_voltage <= 0 || top <= 0 || vco_charge <= 0
+        || bit_step0 <= 1 || bit_step1 <= 1 || bit_step2 <= 1 || bit_step3 <= 1 || bit_step4 <= 1
+        || low_bit_step0 <= 1 || low_bit_step1 <= 1 || low_bit_step2 <= 1 || low_bit_step3 <= 1 || low_bit_step4 <= 1
         || fine_mid <= 1 || fine_high <= fine_mid || fine_top < rail_high || rail_low < 1 || track_step <= 0
         || acquire_step <= track_step || preset_time <= 0 || fsl <= 0 || flying <= 0 || output_cap <= 0 || edge_charge <= 0
         || over_delay <= 0 || mid_delay <= 0 || under_delay <= 0 || fast_delay <= 0 || decision_delay <= 0)
@@ -208,9 +218,17 @@ module saicap_model #(
 
   vco #(
       .top          (top),
-      .code_step    (code_step),
       .low_top      (low_top),
-      .low_code_step(low_code_step),
+      .bit_step0    (bit_step0),
+      .bit_step1    (bit_step1),
+      .bit_step2    (bit_step2),
+      .bit_step3    (bit_step3),
+      .bit_step4    (bit_step4),
+      .low_bit_step0(low_bit_step0),
+      .low_bit_step1(low_bit_step1),
+      .low_bit_step2(low_bit_step2),
+      .low_bit_step3(low_bit_step3),
+      .low_bit_step4(low_bit_step4),
       .static_supply(vco_supply),
       .cycle_charge (vco_charge)
   ) ring (

@@ -2,9 +2,17 @@
 
 module vco #(
     parameter real top           = 0.0,
-    parameter real code_step     = 0.0,
     parameter real low_top       = 0.0,
-    parameter real low_code_step = 0.0,
+    parameter real bit_step0     = 0.0,
+    parameter real bit_step1     = 0.0,
+    parameter real bit_step2     = 0.0,
+    parameter real bit_step3     = 0.0,
+    parameter real bit_step4     = 0.0,
+    parameter real low_bit_step0 = 0.0,
+    parameter real low_bit_step1 = 0.0,
+    parameter real low_bit_step2 = 0.0,
+    parameter real low_bit_step3 = 0.0,
+    parameter real low_bit_step4 = 0.0,
     parameter real static_supply = 0.0,
     parameter real cycle_charge  = 0.0
 ) (
@@ -19,12 +27,21 @@ module vco #(
     output real        current
 );
 
-  // top is code 31 at the fine minimum, and boost runs the DAC at full scale
+  // top is code 31 at the fine minimum, and boost runs the DAC at full scale. The DAC divides
+  // its full-scale reference stage by stage, so each bit that is off divides the frequency by
+  // its own step.
+  real bit_step[5], low_bit_step[5];
+  initial begin
+    bit_step     = '{bit_step0, bit_step1, bit_step2, bit_step3, bit_step4};
+    low_bit_step = '{low_bit_step0, low_bit_step1, low_bit_step2, low_bit_step3, low_bit_step4};
+  end
+
   always @(code or fine or boost or range) begin
-    int below_top;
+    real ratio;
     if (!range && low_top <= 0.0) $fatal(1, "vco: no curve was fitted for the 0.60 V range");
-    below_top = boost ? 0 : 31 - int'(code);
-    frequency = fine * (range ? top / code_step ** below_top : low_top / low_code_step ** below_top);
+    ratio = 1.0;
+    for (int k = 0; k < 5; k++) if (!boost && !code[k]) ratio = ratio * (range ? bit_step[k] : low_bit_step[k]);
+    frequency = fine * (range ? top : low_top) / ratio;
   end
 
   // Tap j and its complement j + 5 switch at instant j of the ten in a cycle. Halt holds P0 to P4

@@ -1,5 +1,6 @@
 # model: block runs at this corner, the model's parameters fitted to them, then the model in Icarus
 source [file join [file dirname [info script]] converter.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval model {
     variable preset_samples {1 2 4 7 12 20 35 60}
@@ -199,23 +200,6 @@ Cfast fast 0 5f
     return $currents
 }
 
-# least-squares line through x and y: intercept and slope
-proc model::line {xs ys} {
-    set n [llength $xs]
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    list [expr {($sy - $slope * $sx) / $n}] $slope
-}
-
 # VCTRL for a fine ratio, interpolated in log between the measured points
 proc model::vctrl {table fine} {
     foreach {f0 v0} [lrange $table 0 end-2] {f1 v1} [lrange $table 2 end] {
@@ -267,7 +251,10 @@ if {!($v_min < $v_rail_lo && $v_rail_lo < $v_mid && $v_mid < $v_high && $v_high 
 # code 31 across the fine range, then codes at the mid-range preset; a guess of 90 MHz at
 # code 31 and 1.27 a code only sets each run's time step and length
 set levels [list $v_min $v_rail_lo $v_mid $v_high $v_rail_hi $vdd]
-set codes {0 8 16 24}
+# each bit alone fixes its step, and both codes of each carry below code 16 show the steps where
+# most bits turn over at once
+set codes {0 1 2 3 4 7 8 15 16 24}
+set carries {0 1 3 7 15}
 set fits {}
 foreach range_level $ranges {
     set points {}
@@ -284,7 +271,9 @@ foreach range_level $ranges {
     dict set fits $range_level $rows
 }
 
-# vco: fine ratios from code 31, the geometric curve from the mid-range points
+# vco: fine ratios from code 31, then in each range log f = log f0 + the sum of the bits' log steps,
+# fitted by least squares to the mid-range points; range scales the last mirror, whose current
+# sets the ring's speed, so the steps are fitted apart
 set rows [dict get $fits 1]
 set fine_of {}
 foreach level $levels {frequency current} [lrange $rows 0 11] { lappend fine_of $level $frequency }
@@ -293,18 +282,48 @@ foreach {level frequency} $fine_of name {min rail_low mid high rail_high top} { 
 foreach range_level $ranges {
     set rows [dict get $fits $range_level]
     set mid_rows [expr {$range_level ? [lrange $rows 4 5] : [lrange $rows 0 1]}]
-    lappend mid_rows {*}[lrange $rows end-7 end]
-    set xs {}
-    set ys {}
+    lappend mid_rows {*}[lrange $rows [expr {$range_level ? 12 : 2}] end]
+    set design {}
+    set logs {}
+    set measured {}
     foreach code [list 31 {*}$codes] {frequency current} $mid_rows {
-        lappend xs [expr {$code - 31}]
-        lappend ys [expr {log($frequency / $fine_mid)}]
+        lappend design [list 1.0 {*}[model::bits $code]]
+        lappend logs [expr {log($frequency / $fine_mid)}]
+        lappend measured $code [expr {$frequency / $fine_mid}]
     }
-    lassign [model::line $xs $ys] intercept slope
-    dict set vco $range_level [list [expr {exp($intercept)}] [expr {exp($slope)}]]
+    set solution [model::least_squares $design $logs]
+    set steps [lmap coefficient [lrange $solution 1 end] {expr {exp($coefficient)}}]
+    set range_top [expr {exp([lindex $solution 0]) * [model::dac_ratio 31 $steps]}]
+    foreach {code frequency} $measured {
+        set fitted [expr {$range_top * [model::dac_ratio $code $steps] / [model::dac_ratio 31 $steps]}]
+        puts stderr [format "  vco range %d code %2d: %.4g Hz at the fine minimum, %+.2f%% from the fit" \
+            $range_level $code $frequency [expr {100.0 * ($frequency / $fitted - 1.0)}]]
+    }
+    puts stderr [format "  vco range %d bit steps %s" $range_level [lmap step $steps {format %.4f $step}]]
+    dict set vco $range_level [list $range_top $steps]
+    dict set measured_of $range_level $measured
 }
-lassign [dict get $vco 1] top code_step
-lassign [expr {[dict exists $vco 0] ? [dict get $vco 0] : {0 0}}] low_top low_code_step
+lassign [dict get $vco 1] top bit_steps
+lassign [dict get $vco 0] low_top low_bit_steps
+
+# the frequency plan: the fine loop holds a code between the rail detectors' levels without a carry,
+# so adjacent codes overlap where the rails' ratio exceeds their step; the least overlap over the
+# measured carries of both ranges
+set held [expr {$fine_rail_high / $fine_rail_low}]
+set overlap ""
+foreach range_level $ranges {
+    set frequency_of [dict get $measured_of $range_level]
+    foreach code $carries {
+        set step [expr {[dict get $frequency_of [expr {$code + 1}]] / [dict get $frequency_of $code]}]
+        set share [expr {100.0 * ($held / $step - 1.0)}]
+        puts stderr [format "  vco range %d step from code %d to %d: %.4f, overlap %.2f%%" \
+            $range_level $code [expr {$code + 1}] $step $share]
+        if {$overlap eq "" || $share < $overlap} { set overlap $share }
+    }
+}
+puts stderr [format "  rails %.4f apart" $held]
+puts [format "vco_overlap_min_pct = %.3f" $overlap]
+
 set frequencies {}
 set currents {}
 foreach {frequency current} [dict get $fits 1] {
@@ -348,7 +367,11 @@ set quiet [model::quiescent $settings 0.75 1 20]
 
 # plan constants: window comparator and StrongARM delays, 2 nF on VOUT
 set parameters [dict create supply_voltage $vdd reference_voltage $vref \
-    top $top code_step $code_step low_top $low_top low_code_step $low_code_step \
+    top $top bit_step0 [lindex $bit_steps 0] bit_step1 [lindex $bit_steps 1] bit_step2 [lindex $bit_steps 2] \
+    bit_step3 [lindex $bit_steps 3] bit_step4 [lindex $bit_steps 4] low_top $low_top \
+    low_bit_step0 [lindex $low_bit_steps 0] low_bit_step1 [lindex $low_bit_steps 1] \
+    low_bit_step2 [lindex $low_bit_steps 2] low_bit_step3 [lindex $low_bit_steps 3] \
+    low_bit_step4 [lindex $low_bit_steps 4] \
     vco_supply $vco_supply vco_charge $vco_charge \
     fine_mid $fine_mid fine_high $fine_high fine_top $fine_top rail_low $fine_rail_low rail_high $fine_rail_high \
     track_step $track_step acquire_step $acquire_step preset_time $preset_time \

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure -verbose {} -singleproc 1
 
 set folder [file dirname [file normalize [info script]]]
-foreach file {measure_test.tcl controller_test.tcl} {
+foreach file {measure_test.tcl model_test.tcl controller_test.tcl} {
     source [file join $folder $file]
 }
 

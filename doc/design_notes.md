@@ -176,6 +176,16 @@ The model bench (`tcl/model.tcl`) now fits the VCO in both ranges, sweeps 40 geo
 
 The step's excursion moves by less than about 1 mV across the ten phases. At fast in the 0.60 V range the sweep did not settle at 984.8 uA within 3 ms: it stayed at code 22 with VOUT 22.4 mV low, 94 mV of ripple and VOUT 16.6 mV outside the window. In the 0.60 V range the fine loop hunts at light load at every corner. At tt, 20 uA, it sweeps its whole range and carries between codes 7 and 8 about every 17 us, with no halt or boost, so the pulse and the step from 20 uA in that range never meet the bench's settling test. Only the tt run is in CI (rows model_sweep_0v75, model_sweep_0v60, model_sweep_margin, model_search_0v60 and model_pulse of `signoff/saicap.toml`), because the sweep costs up to 10 CPU minutes a corner. The transistor step at fast took 35 minutes and so cannot take its phase from the model within CI either.
 
+## DAC steps in the model and the overlap between codes
+
+The model's VCO held one geometric step a code, fitted to codes 0, 8, 16, 24 and 31, so a DAC slip that moved only one bit was invisible to it, and no model row read the frequency plan. The DAC divides its full-scale reference stage by stage, so the model now gives each bit its own step: the frequency at a code is code 31's divided by the step of every bit that is off. In each range the five steps and code 31 are fitted by least squares to eleven codes at mid-range (0, 1, 2, 3, 4, 7, 8, 15, 16, 24 and 31), and both codes of each carry below code 16 (0 to 1, 1 to 2, 3 to 4, 7 to 8 and 15 to 16) are measured, because those steps turn over the most bits at once. Row model_vco_overlap of `signoff/saicap.toml` takes the least overlap over those carries in both ranges between the rail detectors' fine levels, where the fine loop holds a code without a carry. Two failures were met on the way.
+- One set of steps for both ranges put code 31 of the 0.60 V range 7.66% above its measured frequency, because the range scales the last mirror and the ring's frequency does not follow its current exactly. The ranges are fitted apart.
+- A fit without the carries read 1.92% of overlap from code 7 to 8, where the two codes measured directly give 9.07%, because the fit's residuals (up to 4.7%) add up at a carry. The same fit left the 0.60 V sweep unsettled at 212 uA, code 18. The row reads the measured carries, and the fit takes all eleven codes.
+
+At tt (`signoff sim` of the model bench) the steps are 1.270, 1.631, 2.703, 7.612 and 54.45 in the 0.75 V range and 1.291, 1.651, 2.710, 7.411 and 54.86 in the 0.60 V range, within 4.7% of every measured code. The least overlap is 9.01% (0.75 V range, code 3 to 4, rails 1.4203 apart). The other rows of the bench moved little: 55.82 uA of input current at 20 uA, both sweeps settled at every load with at least 14.40 mV of margin, the 100 ns pulse 50.00 mV, and the step's worst phase 80 ns in both ranges (48.20 and 51.58 mV). The bench now takes 467 CPU seconds at tt, where it took 279, so its limit is 15 minutes.
+
+The planted fault `tests/faults/vco_dac_slip.patch` leaves out one of the four diode units of bit 3. The step from code 7 to 8 becomes 1.701 and the overlap -17.51%, and codes 15 and 16 swap order, so the row fails. The model's 0.75 V sweep then leaves 57.9 uA unsettled at code 19. model.iin_ua, which the plan names for this fault, moves only from 55.82 to 57.05 uA against its 80 uA limit, so the fault entry names the overlap row.
+
 ## Halt latch set by the level of OVER
 
 The halt latch was a flop clocked by OVER with MID on its asynchronous clear, so while MID was high the clear held it and the edge of OVER did nothing. It is now the kit's dfbbp with OVER on its asynchronous set, which wins over the clear, and MID on the clear. It still loads the release on the rising edge of OVER, which changes nothing while the set holds. HALT is taken from the latch's inverted output, which saved an OR gate, and the controller is 78 cells and 1066 MOSFETs (`make ctrl`). The logic bench case `over_during_mid` (OVER raised while MID is held high) failed on the old latch and passes on the new one, and the sequence checks `halt_while_mid_high`, `halt_while_mid_high_presets_mid` and `halt_while_mid_high_steps_once` do the same on the RTL and on the synthesised cells (`make test`, 111 passed, 0 failed).
