@@ -34,7 +34,8 @@ Rload vout 0 {target / load}
 .csparam hold={hold}
 
 * ends 0.5 us after VOUT first enters the window, because code 31 is the costliest code to simulate;
-* a light-load run outside the sign-off holds on past the first restart
+* a light-load run outside the sign-off holds on past the first restart. The entry stop must be
+* deleted before the resume, or it fires again at once and the run ends at entry
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,6 +43,7 @@ option numdgt=7
 stop when v(vout) > $&entry
 run
 let finish = time[length(time) - 1] + hold
+delete all
 stop when time > $&finish
 resume
 wrdata startup.txt v(vout)

@@ -56,6 +56,56 @@ def closed_loop(runs):
     figure.savefig(PLOTS / "closed_loop_tt.png")
 
 
+def vco_curve(runs):
+    folder = next(runs.glob("spec/model/tt*/"))
+    measured = {0: [], 1: []}
+    with open(folder / "command.log") as handle:
+        for line in handle:
+            words = line.split()
+            if line.startswith("  vco range") and words[3] == "code":
+                measured[int(words[2])].append((int(words[4].rstrip(":")), float(words[5])))
+    with open(folder / "parameters.txt") as handle:
+        parameters = {name: float(value) for name, value in (line.split() for line in handle)}
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for range_level, prefix, top, colour in ((1, "", "top", "tab:blue"), (0, "low_", "low_top", "tab:green")):
+        steps = [parameters[f"{prefix}bit_step{bit}"] for bit in range(5)]
+        codes = list(range(32))
+        fitted = []
+        for code in codes:
+            ratio = 1.0
+            for bit, step in enumerate(steps):
+                if not (code >> bit) & 1:
+                    ratio *= step
+            fitted.append(parameters[top] / ratio)
+        label = "0.75 V range" if range_level else "0.60 V range"
+        axis.semilogy(codes, fitted, color=colour, linewidth=0.8, label=f"{label}, model")
+        axis.fill_between(codes, [f * parameters["rail_low"] for f in fitted],
+                          [f * parameters["rail_high"] for f in fitted], color=colour, alpha=0.15)
+        axis.semilogy(*zip(*measured[range_level]), "o", color=colour, markersize=3, label=f"{label}, measured")
+    axis.set_xlabel("code")
+    axis.set_ylabel("frequency at fine minimum (Hz)")
+    axis.set_title("VCO at tt, band held between the rail detectors")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "vco_curve.png")
+
+
+def startup(runs):
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in ("tt", "slow", "fast"):
+        table = read_table(runs / "spec" / "startup" / f"{corner}_target_0.6" / "startup.txt")
+        axis.plot([t * 1e6 for t in table["time"]], [v * 1000 for v in table["v(vout)"]], linewidth=0.8, label=corner)
+    for level in (565, 600, 635):
+        axis.axhline(level, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (mV)")
+    axis.set_title("startup, 0.60 V range, 1 mA")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "startup_0v60.png")
+
+
 def core_layout():
     import klayout.lay as lay
 
@@ -75,3 +125,5 @@ if __name__ == "__main__":
         runs = pathlib.Path(sys.argv[1])
         efficiency_and_ripple(runs)
         closed_loop(runs)
+        vco_curve(runs)
+        startup(runs)

@@ -275,6 +275,10 @@ The open block rows get worse at some crossings: UNDER takes up to 19.1 ns and f
 
 After the VCO's range scaling moved to its last mirror, vco_settle in the 0.75 V range was run again at sf, 1.8 V, 27 C and at ff, 1.62 V, 85 C. A step from code 20 to 19 is now 0.43% off after 30 ns at sf, where it was 78%, and every settling row is met at both crossings. At ff, 1.62 V, 85 C `benches/vco_ends.sp` still finds no P0 edge at code 31 at fine minimum, because the Schmitt stages do not swing there.
 
+## Start-up overshoot
+
+The start-up deck stopped the transient when VOUT entered the window and then resumed it for another 0.5 us, but the entry stop was still armed, fired again at once, and ended every run at entry. The half microsecond after entry was therefore never simulated, and the 20 uA start-up runs recorded earlier saw only the entry itself. The deck now deletes the entry stop before it resumes. The run after entry shows a large overshoot: at tt, 1 mA, in the 0.60 V range (`signoff sim` of startup, 279 CPU seconds), VOUT enters the window 0.046 us after the ramp and rises on to 743.5 mV, 143.55 mV above the target, 45 ns later. A run with the comparator, ladder and control nodes saved showed the cause. After RST_N rises, UNDER asserts BOOST and the array runs at full scale, so VOUT climbs at about 11 mV/ns from 0 V. The three comparators start with about 600 mV on their idle side, far beyond the 35 mV of the comparator bench, and UNDER and OVER (in its fast mode) fall and rise only about 25 ns after VOUT crosses their taps. The ladder taps also still sit about 35 mV above their levels (Vtop 0.671 V against 0.635 V at 1.05 us), the ladder settling that is listed in `signoff/pending`. The halt then comes at 742 mV, and VOUT falls back through the window at 1.35 us and rises above it again at 1.45 us. Row startup_hold of `signoff/saicap.toml` now holds the largest distance from the target over the 0.5 us after entry to the 35 mV of the window, and it is open. The mend needs comparators that recover from the full supply-to-target overdrive as fast as from 35 mV, and ladder taps that settle within the ramp.
+
 ## Recorded runs outside CI
 
-Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) entered the window 0.041 us after the ramp in the 0.60 V range and 1.93 us after it in the 0.75 V range, and stayed within 34.4 and 34.96 mV of the target for the 6 us after entry. The 0.75 V run took 3764 CPU seconds. Its low point after entry came within 0.04 mV of Vbot, so that range has almost no margin to a boost after start-up at light load. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
+Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
