@@ -182,7 +182,21 @@ The model's VCO held one geometric step a code, fitted to codes 0, 8, 16, 24 and
 - One set of steps for both ranges put code 31 of the 0.60 V range 7.66% above its measured frequency, because the range scales the last mirror and the ring's frequency does not follow its current exactly. The ranges are fitted apart.
 - A fit without the carries read 1.92% of overlap from code 7 to 8, where the two codes measured directly give 9.07%, because the fit's residuals (up to 4.7%) add up at a carry. The same fit left the 0.60 V sweep unsettled at 212 uA, code 18. The row reads the measured carries, and the fit takes all eleven codes.
 
-At tt (`signoff sim` of the model bench) the steps are 1.270, 1.631, 2.703, 7.612 and 54.45 in the 0.75 V range and 1.291, 1.651, 2.710, 7.411 and 54.86 in the 0.60 V range, within 4.7% of every measured code. The least overlap is 9.01% (0.75 V range, code 3 to 4, rails 1.4203 apart). The other rows of the bench moved little: 55.82 uA of input current at 20 uA, both sweeps settled at every load with at least 14.40 mV of margin, the 100 ns pulse 50.00 mV, and the step's worst phase 80 ns in both ranges (48.20 and 51.58 mV). The bench now takes 467 CPU seconds at tt, where it took 279, so its limit is 15 minutes.
+At tt (`signoff sim` of the model bench) the steps are 1.270, 1.631, 2.703, 7.612 and 54.45 in the 0.75 V range and 1.291, 1.651, 2.710, 7.411 and 54.86 in the 0.60 V range, within 4.7% of every measured code. The least overlap is 9.01% (0.75 V range, code 3 to 4, rails 1.4203 apart). The other rows of the bench moved little: 55.82 uA of input current at 20 uA, both sweeps settled at every load with at least 14.40 mV of margin, the 100 ns pulse 50.00 mV, and the step's worst phase 80 ns in both ranges (48.20 and 51.58 mV). The bench now takes 467 CPU seconds at tt, where it took 279, so its limit is 15 minutes. The same bench at slow and fast (outside CI, where the model rows are not judged) gave these figures.
+
+| Figure (`signoff sim` of the model bench) | tt | slow | fast |
+|---|---|---|---|
+| least overlap at a carry | 9.01% (0.75 V, 3 to 4) | 1.30% (0.60 V, 7 to 8) | 7.01% (0.60 V, 3 to 4) |
+| rails' ratio | 1.4203 | 1.3694 | 1.4637 |
+| input current at 20 uA, 0.75 V | 55.82 uA | 54.90 uA | 64.14 uA |
+| loads that do not settle, 0.75 / 0.60 V | 0 / 0 | 0 / 3 | 0 / 3 |
+| least window margin, 0.75 / 0.60 V | 24.64 / 14.40 mV | 27.53 / 14.42 mV | 16.41 / 6.25 mV |
+| 100 ns pulse, 0.75 / 0.60 V | 50.00 / 47.67 mV | 46.17 / 48.69 mV, 0.60 V unsettled | 55.35 / 48.58 mV, 0.60 V unsettled |
+| worst step phase and excursion, 0.75 V | 80 ns, 48.20 mV | 20 ns, 46.37 mV | 50 ns, 57.17 mV |
+| steps from 20 uA that do not settle, 0.60 V | 0 of 10 | 10 of 10 | 10 of 10 |
+| CPU time | 467 s | 593 s | 883 s |
+
+At slow the rails are only 1.369 apart, so the least overlap falls to 1.30% and the 0.60 V sweep leaves three loads from 104 to 168 uA unsettled while the fine loop hunts between codes 18 and 20 with VOUT within 6 mV of the target. At fast the 0.60 V sweep leaves 1403 uA at code 28 (5.9 mV from the target), 65.1 uA at code 25 and 57.9 uA at code 12 (33.7 mV) unsettled. These widen the light-load hunting listed under model_hunting_0v60 and review_14.
 
 The planted fault `tests/faults/vco_dac_slip.patch` leaves out one of the four diode units of bit 3. The step from code 7 to 8 becomes 1.701 and the overlap -17.51%, and codes 15 and 16 swap order, so the row fails. The model's 0.75 V sweep then leaves 57.9 uA unsettled at code 19. model.iin_ua, which the plan names for this fault, moves only from 55.82 to 57.05 uA against its 80 uA limit, so the fault entry names the overlap row.
 
