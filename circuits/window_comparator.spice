@@ -6,8 +6,8 @@ XFI FASTB FAST GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XFP FASTB FAST VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * tail, 5 uA and 30 uA with fast
-* the tail and clamp-reference switches sit on the source side, so no drain node charged to VIN
-* is dumped onto TAIL or CG as FAST rises, which would trip OVER on entry
+* the tail switch sits on the source side, so no drain node charged to VIN is dumped onto TAIL
+* as FAST rises, which would trip OVER on entry
 XPT TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
 XSTF TAILF FASTB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPTF TAIL IB TAILF VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=50
@@ -36,28 +36,28 @@ XNB3 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XNB4 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB5 OA DA GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clamp reference, a finger replica under a level shift
-* fast mode only doubles the replica current, because the 30 uA tail runs out of headroom at 1.62 V
-* and a replica above the starved fingers would hold OA over the trip
-XPR CG IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSRF CGF FASTB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRF CG IB CGF VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inverter replica
+* XNR is a copy of XN3 with its gate on DA, and XPM hands its current to the inverter pull-up and
+* the clamp reference, so the inverter trips where the mirror balances in both modes and the
+* reference follows the starved fast tail
+XNR PM DA GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPM PM PM VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp reference, the replica current under a level shift
+XPR CG PM VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLS CG CG CX GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ one draw is enough, it only places the clamp
-XNX CX CX GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNX CX CX GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp on OA and its twin on DA
 * one level-shift unit each, so at the trip both carry 1/16 of the replica current and the
 * twin's share, mirrored out of OA, cancels the clamp's
-XNC VIN CG OA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND VIN CG DA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both draw from TAIL rather than VIN, so the idle clamp current comes out of the tail budget
+XNC TAIL CG OA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND TAIL CG DA GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first inverter
-* the pull-down has a finger's W/L and the pull-up sources a finger's current,
-* so the inverter trips where the mirror balances at any temperature
-XPS O2 IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSF O2F IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-XSSF O2 FASTB O2F VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3 O2 OA GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPS O2 PM VIN VIN sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 10% over XPM for XN3's higher drain voltage at the trip
+XN3 O2 OA GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * second stage
 * a pmos input turns on after a short fall of O2 from the rail, far sooner than a logic threshold

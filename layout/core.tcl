@@ -348,7 +348,8 @@ set slow {O2 O3 OA DA}
 set rows {}
 row GND "" 4 {
     tap GND 4
-    mos XN3 sky130_fd_pr__nfet_01v8 0.5 2 1 O2 OA GND
+    mos XN3 sky130_fd_pr__nfet_01v8 0.5 1 1 O2 OA GND
+    mos XNR sky130_fd_pr__nfet_01v8 0.5 1 1 PM DA GND
     mos XN5 sky130_fd_pr__nfet_01v8 1 4 1 O3 CX GND
     mos XN6 sky130_fd_pr__nfet_01v8 0.42 0.15 1 O4 O3 GND
     mos XN7 sky130_fd_pr__nfet_01v8 0.42 0.15 1 O5 O4 GND
@@ -360,26 +361,23 @@ row GND "" 4 {
         mos $name sky130_fd_pr__nfet_01v8 1 4 1 [expr {[string match XNA* $name] ? "DA" : "OA"}] DA GND
     }
     mos XDN2 sky130_fd_pr__nfet_01v8 1 4 1 GND GND GND
-    mos XNC sky130_fd_pr__nfet_01v8_lvt 2 0.5 1 OA CG VIN
-    mos XND sky130_fd_pr__nfet_01v8_lvt 2 0.5 1 DA CG VIN
+    mos XNC sky130_fd_pr__nfet_01v8_lvt 2 0.5 1 OA CG TAIL
+    mos XND sky130_fd_pr__nfet_01v8_lvt 2 0.5 1 DA CG TAIL
     mos XLS sky130_fd_pr__nfet_01v8_lvt 2 0.5 16 CG CG CX
-    mos XNX sky130_fd_pr__nfet_01v8 1 4 1 CX CX GND
+    mos XNX sky130_fd_pr__nfet_01v8 0.5 1 1 CX CX GND
     tap GND 4
 }
 row VIN nwell 4 {
     tap VIN 4
-    mos XPS sky130_fd_pr__pfet_01v8 2 1 1 O2 IB VIN
-    mos XSSF sky130_fd_pr__pfet_01v8 1 0.15 1 O2 FASTB O2F
-    mos XPSF sky130_fd_pr__pfet_01v8 2 1 5 O2F IB VIN
+    mos XPS sky130_fd_pr__pfet_01v8 2.2 1 1 O2 PM VIN
+    mos XPM sky130_fd_pr__pfet_01v8 2 1 1 PM PM VIN
+    mos XPR sky130_fd_pr__pfet_01v8 2 1 1 CG PM VIN
     mos XP5 sky130_fd_pr__pfet_01v8 2 0.15 1 O3 O2 VIN
     mos XP6 sky130_fd_pr__pfet_01v8 0.84 0.15 1 O4 O3 VIN
     mos XP7 sky130_fd_pr__pfet_01v8 0.84 0.15 1 O5 O4 VIN
     mos XP8 sky130_fd_pr__pfet_01v8 0.84 0.15 1 O6 O5 VIN
     mos XP4 sky130_fd_pr__pfet_01v8 0.84 0.15 1 OUT O6 VIN
     mos XFP sky130_fd_pr__pfet_01v8 0.84 0.15 1 FASTB FAST VIN
-    mos XPR sky130_fd_pr__pfet_01v8 2 1 1 CG IB VIN
-    mos XPRF sky130_fd_pr__pfet_01v8 2 1 1 CG IB CGF
-    mos XSRF sky130_fd_pr__pfet_01v8 1 0.15 1 CGF FASTB VIN
     mos XPB sky130_fd_pr__pfet_01v8 2 1 1 IB IB VIN
     mos XSTF sky130_fd_pr__pfet_01v8 4 0.15 1 TAILF FASTB VIN
     mos XPT sky130_fd_pr__pfet_01v8 2 1 10 TAIL IB VIN

@@ -98,6 +98,20 @@ The OTA output is clamped about 140 mV below the inverter's trip on its idle sid
 
 `benches/comparator.sp` gives 15.3 to 19.1 ns from 35 mV of overdrive at 1 mV/ns over the three corners (35.2 ns before), 8.4 to 9.9 ns in fast mode at 5 mV/ns, edges of at most 0.13 ns with one crossing, trip shifts within 0.62 mV (1.09 mV in fast mode at fast, 0.60 V) and 7.3 uA a comparator. UNDER's 10 ns, OVER's 12 ns and fast mode's 3 ns are not met. The OTA output node (about 30 uS of pair transconductance into 35 fF) sets the delay, and every instance has the same 0.5 uA bias, within the 25 uA that all three may draw at light load. These are listed in `signoff/pending`. The threshold rows on the new comparator (40 samples at slow, both temperatures and ranges) gave 7.61 mV top and -6.70 mV bottom at worst.
 
+The clamp reference and the inverter's pull-up were then taken from a replica of the inverter. XNR, a copy of the inverter's pull-down XN3 with its gate on DA, feeds a PMOS diode that supplies both the pull-up and the clamp reference, so the inverter trips where the mirror balances in both modes, and the reference follows the fast-mode tail, which delivers only 18 to 24 uA of its nominal 30 uA. XN3 is now l = 1 um, which halves its gate on OA, and the clamp and its twin draw from TAIL rather than VIN, so their idle current comes out of the tail's budget. OA carries about 20 fF on the schematic: 12 fF of pair drains, 4.7 fF of XN3's gate before the change, 4 fF of mirror drains and 1.5 to 4 fF of clamp source. The comparator bench (`signoff sim`, schematic, both levels) gives these worst figures.
+
+| Figure | before | after |
+|---|---|---|
+| UNDER delay, tt / slow / fast | 16.51 / 16.82 / 15.37 ns | 12.59 / 12.73 / 11.84 ns |
+| OVER delay | 16.73 / 19.12 / 15.60 ns | 12.75 / 15.72 / 11.95 ns |
+| MID delay | 16.48 / 16.75 / 15.37 ns | 12.55 / 12.68 / 11.78 ns |
+| fast mode | 8.86 / 9.88 / 9.39 ns | 4.52 / 6.11 / 4.42 ns |
+| trip shift in fast mode | 0.695 / 1.017 / 1.093 mV | 0.075 / 0.068 / -0.093 mV |
+| trip shift, slow mode | within 0.618 mV | within 0.105 mV |
+| three comparators' current | 22.62 uA at worst | 22.76 uA at worst |
+
+The fast-mode trip shift is now met at every corner, and OVER's 12 ns at fast. UNDER's 10 ns, OVER's 12 ns at tt and slow and fast mode's 3 ns are still missed. Twelve variants were tried on the way. A replica and pull-up copied from a mirror finger reached 5.7 to 7.8 ns in fast mode but drew 25.3 uA and shifted the fast trip by -1.59 mV. A short XN3 with a stronger pull-up was slower (16.9 to 18.4 ns), because the inverter's trip moved 23 to 56 mV above DA. A 6 uA tail reached 9.6 to 14.4 ns and 3.4 to 5.9 ns in fast mode, but drew 27.06 uA, and a 6.5 uA tail left only 0.14 uA of the 25 uA. A clamp reference 96 mV above DA reached 2.93 ns in fast mode but chattered on the slow ramp (93 to 121 crossings). The drawn block (`signoff run signoff/window_comparator.toml`) is DRC and LVS clean at 9011.9 um2 with its trip within 0.3845 mV, where it was 0.8986 mV. The same bench on the extracted netlist at slow (outside the sign-off) gives 32.4 to 37.8 ns for UNDER, OVER and MID and 13.1 to 15.4 ns in fast mode, about 2.7 times the schematic (38.9 to 44.4 and 19.7 to 23.0 ns before), because the drawn pair's drain areas are twice the schematic's and the wiring adds 12.4 fF on OA and 31.8 fF on DA. The converter runs use the extracted core, so their comparators are that slow. The threshold rows' mismatch was not rerun on the new comparator outside CI.
+
 ## Charge pump presets and gears
 
 The pump has a tracking unit and 16 acquisition units, each switched at its source with complementary dummies, and presets VCTRL with an 82-unit diode replica of the VCO's fine device, fed by switched PMOS units. Eight failures were met.
