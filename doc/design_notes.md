@@ -86,6 +86,12 @@ With RANGE dividing the DAC's head current, every node of the chain (NA, PB, NC,
 
 RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.75 V range) and the boost mirror (22 units, and 66 more), so the chain carries its full current in both ranges. BP and BN carry twice the ring current. The extra units of bits 1 to 3 keep their gates on the diode node and only their drains are switched. Bit 2's switch is a transmission gate, and bit 4's PMOS switches have NMOS partners for the same low-voltage reason, which is not yet checked below code 16 at slow. In the 0.75 V range every settling row is met at tt, slow and fast (code step up 1.25, 0.27 and 1.29%, down 0.50, 2.01 and 0.95%, no wrong-way dip, fine time constant 25.5, 30.0 and 22 ns, BOOST 0.79, 1.03 and 0.66 ns; `signoff sim` of vco_settle). In the 0.60 V range the wrong-way dip (at most 0.40%) and BOOST (at most 3.08 ns) are met at every corner. The code steps (13.2 to 16.5%) and the fine time constant (52.5 to 62.5 ns) are not, because the bench averages the ring bias over one cell interval, which is 58 ns at codes 19 and 20 in that range, so even an instant step reads about 10.4% up, 13.2% down and 40 ns. A scratch deck with a 3 ns window ending 30 ns after the step read 2.34, 1.89 and 2.78% up, 1.68, 0.55 and 0.91% down and 21, 26.5 and 16.5 ns at tt, slow and fast, with 1 to 2% of ripple from ring edges in such a short window, so the bench keeps its cell-interval window and those rows stay open. The cost is supply current: the VCO and its tap buffers draw 9.81 uA at code 8 at tt (8.3 uA before, against a budget of about 7 uA) and 7.12 uA in the 0.60 V range (3.95 uA before). `benches/vco_ends.sp` then read code 31 at fine minimum at 67.1 MHz at slow, below the 70 MHz that headroom at 2 mA needs, so the last mirror's range units went from 18 to 20 and the boost mirror's from 66 to 72. Code 31 at fine minimum is now 71.4 MHz at slow and 100.6 MHz at fast, and code 0 at fine minimum 48.3 and 30.2 kHz (rows vco_top_slow, vco_top_fast and vco_bottom of `signoff/blocks.toml`), and every settling row of the 0.75 V range is still met at the three corners. The full curve at tt in the 0.75 V range (`benches/vco_curve.sp`, 7 CPU minutes) gives 96.4 MHz at code 31 and 41.2 kHz at code 0 at fine minimum, code steps of 1.163 to 1.344, a fine span of at least 1.570, at least 20.7% overlap between codes, and 10.13 uA of VCO supply at code 8. With this VCO the closed_loop run at tt, 1 mA, 0.75 V gave +1.27 mV, 6.02 mV of ripple and 65.18% efficiency (`signoff sim`).
 
+## VCO tap buffers at the low supply
+
+The current-limited Schmitt stages of the tap buffers had fixed limiters (a PMOS with its gate at ground, l = 8 um, and an NMOS with its gate at VIN, l = 16 um). At ff, 1.62 V, 85 C they let W swing only 0 to 0.76 V above about 85 MHz, so P0 to P9 stopped while the ring ran on, and `benches/vco_ends.sp` found no P0 edge at code 31. At tt the phases swung only 76% of the supply at code 31 and 29% with BOOST, and at slow there was no P0 edge either. Each limiter is now w = 0.42, l = 0.5 um with m = 16 and carries a copy of the ring's current, taken through a PMOS diode from BN and an NMOS diode from that, so the Schmitt stage is as fast as the ring at every code and stays weak at low codes, where its hysteresis stops double edges. Gating the limiters straight from BP and BN needed no new device but loaded those nodes, and a code step up at slow then settled to 4.27% in 30 ns with a 42 ns fine time constant. A copy for the PMOS side alone left W at 0.47 V at ff, 1.62 V, 85 C. The VCO has 181 devices, four more than before.
+
+With the copies (`signoff sim` of vco_settle, vco_ends and vco_halt), the phases swing fully at code 31, with and without BOOST, in both ranges at tt, slow, fast, sf at 1.8 V and 27 C, and ff at 1.62 V and 85 C, up to 287 MHz at fast with BOOST. Codes 0 and 3 at fine minimum show no double edge at tt and fast. Every settling row of the 0.75 V range stays met, and the 0.60 V rows move by less than 0.1. Code 31 at fine minimum reads 70.36 MHz at slow, where the faster taps no longer drift in the first periods (71.37 MHz before), 96.78 MHz at fast and 102.68 MHz at ff, 1.62 V, 85 C. The supply at code 8 at tt is 9.86 uA, and at code 31 it rises from 100 to 145 uA, mostly because the phases now swing fully. `benches/vco_halt.sp` at tt now restarts with the phases in order, stops 0.77 ns after HALT (2.44 ns before) and runs its first period within 0.7% of the steady one. The double-edge check was not run at slow or in the 0.60 V range, and vco_halt only at tt.
+
 ## Window comparator recovery from overdrive
 
 The OTA output is clamped about 140 mV below the inverter's trip on its idle side by one unit of a 16-to-1 level shift that sits on a replica of a mirror finger, so the clamp follows the trip over the corners. An identical device on the diode side returns the clamp's current at the trip through the mirror, which cancels the offset it would add. The inverter is followed by a PMOS-input stage and four minimum inverters for a sharp edge. Six failures were met.
