@@ -88,9 +88,9 @@ RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.7
 
 ## VCO tap buffers at the low supply
 
-The current-limited Schmitt stages of the tap buffers had fixed limiters (a PMOS with its gate at ground, l = 8 um, and an NMOS with its gate at VIN, l = 16 um). At ff, 1.62 V, 85 C they let W swing only 0 to 0.76 V above about 85 MHz, so P0 to P9 stopped while the ring ran on, and `benches/vco_ends.sp` found no P0 edge at code 31. At tt the phases swung only 76% of the supply at code 31 and 29% with BOOST, and at slow there was no P0 edge either. Each limiter is now w = 0.42, l = 0.5 um with m = 16 and carries a copy of the ring's current, taken through a PMOS diode from BN and an NMOS diode from that, so the Schmitt stage is as fast as the ring at every code and stays weak at low codes, where its hysteresis stops double edges. Gating the limiters straight from BP and BN needed no new device but loaded those nodes, and a code step up at slow then settled to 4.27% in 30 ns with a 42 ns fine time constant. A copy for the PMOS side alone left W at 0.47 V at ff, 1.62 V, 85 C. The VCO has 181 devices, four more than before.
+The current-limited Schmitt stages of the tap buffers have fixed limiters (a PMOS with its gate at ground, l = 8 um, and an NMOS with its gate at VIN, l = 16 um). At ff, 1.62 V, 85 C they let W swing only 0 to 0.76 V above about 85 MHz, so P0 to P9 stop while the ring runs on, and `benches/vco_ends.sp` finds no P0 edge at code 31. A scratch deck at tt showed the phases swinging only 76% of the supply at code 31 and 29% with BOOST, and none at all at slow. An attempt gave each limiter w = 0.42, l = 0.5 um with m = 16 and a copy of the ring's current, taken through a PMOS diode from BN and an NMOS diode from that (four more devices). On the block benches (`signoff sim` of vco_settle, vco_ends and vco_halt) the phases then swung fully at code 31, with and without BOOST, in both ranges at tt, slow, fast, sf at 1.8 V and 27 C, and ff at 1.62 V and 85 C. Every settling row of the 0.75 V range stayed met, code 31 at fine minimum read 70.36 MHz at slow, and vco_halt at tt restarted with the phases in order. Gating the limiters straight from BP and BN instead loaded those nodes, so a code step up at slow settled to 4.27% in 30 ns with a 42 ns fine time constant, and a copy for the PMOS side alone left W at 0.47 V at ff, 1.62 V, 85 C.
 
-With the copies (`signoff sim` of vco_settle, vco_ends and vco_halt), the phases swing fully at code 31, with and without BOOST, in both ranges at tt, slow, fast, sf at 1.8 V and 27 C, and ff at 1.62 V and 85 C, up to 287 MHz at fast with BOOST. Codes 0 and 3 at fine minimum show no double edge at tt and fast. Every settling row of the 0.75 V range stays met, and the 0.60 V rows move by less than 0.1. Code 31 at fine minimum reads 70.36 MHz at slow, where the faster taps no longer drift in the first periods (71.37 MHz before), 96.78 MHz at fast and 102.68 MHz at ff, 1.62 V, 85 C. The supply at code 8 at tt is 9.86 uA, and at code 31 it rises from 100 to 145 uA, mostly because the phases now swing fully. `benches/vco_halt.sp` at tt now restarts with the phases in order, stops 0.77 ns after HALT (2.44 ns before) and runs its first period within 0.7% of the steady one. The double-edge check was not run at slow or in the 0.60 V range, and vco_halt only at tt.
+In the converter the attempt failed. At tt, 1 mA, 0.75 V (`signoff sim` of closed_loop) VOUT held within 5 mV of the target for 1.8 us, then fell 53 mV in 0.2 us with no halt, as if the array had stopped switching, and UNDER boosted, which gave 58.2 mV of ripple and -18.4 mV of window margin. At fast, 1 mA the mean error was -10.49 mV, where the same run on the old VCO and the new comparator gave -1.68 mV. The block benches step the code and VCTRL but watch only the ring's bias, not the phases, so a tap bias that lags a step was never seen there. The old tap buffers were put back, and the failure at the crossing stays listed. A mend needs a bench that watches the phases through code and VCTRL steps.
 
 ## Window comparator recovery from overdrive
 
@@ -313,8 +313,7 @@ After the VCO's range scaling moved to its last mirror, vco_settle in the 0.75 V
 
 The start-up deck stopped the transient when VOUT entered the window and then resumed it for another 0.5 us, but the entry stop was still armed, fired again at once, and ended every run at entry. The half microsecond after entry was therefore never simulated, and the 20 uA start-up runs recorded earlier saw only the entry itself. The deck now deletes the entry stop before it resumes. The run after entry shows a large overshoot: at tt, 1 mA, in the 0.60 V range (`signoff sim` of startup, 279 CPU seconds), VOUT enters the window 0.046 us after the ramp and rises on to 743.5 mV, 143.55 mV above the target, 45 ns later. A run with the comparator, ladder and control nodes saved showed the cause. After RST_N rises, UNDER asserts BOOST and the array runs at full scale, so VOUT climbs at about 11 mV/ns from 0 V. The three comparators start with about 600 mV on their idle side, far beyond the 35 mV of the comparator bench, and UNDER and OVER (in its fast mode) fall and rise only about 25 ns after VOUT crosses their taps. The ladder taps also still sit about 35 mV above their levels (Vtop 0.671 V against 0.635 V at 1.05 us), the ladder settling that is listed in `signoff/pending`. The halt then comes at 742 mV, and VOUT falls back through the window at 1.35 us and rises above it again at 1.45 us. Row startup_hold of `signoff/saicap.toml` now holds the largest distance from the target over the 0.5 us after entry to the 35 mV of the window, and it is open. The mend needs comparators that recover from the full supply-to-target overdrive as fast as from 35 mV, and ladder taps that settle within the ramp.
 
-The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C. The VCO with the new tap buffers was run at sf and at ff, 1.62 V, 85 C (above).
-
+The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C. 
 ## Recorded runs outside CI
 
 Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
