@@ -88,7 +88,7 @@ RANGE now switches only the last mirror into BP (6 units, and 18 more in the 0.7
 
 ## VCO tap buffers at the low supply
 
-The current-limited Schmitt stages of the tap buffers have fixed limiters (a PMOS with its gate at ground, l = 8 um, and an NMOS with its gate at VIN, l = 16 um). At ff, 1.62 V, 85 C they let W swing only 0 to 0.76 V above about 85 MHz, so P0 to P9 stop while the ring runs on, and `benches/vco_ends.sp` finds no P0 edge at code 31. A scratch deck at tt showed the phases swinging only 76% of the supply at code 31 and 29% with BOOST, and none at all at slow. An attempt gave each limiter w = 0.42, l = 0.5 um with m = 16 and a copy of the ring's current, taken through a PMOS diode from BN and an NMOS diode from that (four more devices). On the block benches (`signoff sim` of vco_settle, vco_ends and vco_halt) the phases then swung fully at code 31, with and without BOOST, in both ranges at tt, slow, fast, sf at 1.8 V and 27 C, and ff at 1.62 V and 85 C. Every settling row of the 0.75 V range stayed met, code 31 at fine minimum read 70.36 MHz at slow, and vco_halt at tt restarted with the phases in order. Gating the limiters straight from BP and BN instead loaded those nodes, so a code step up at slow settled to 4.27% in 30 ns with a 42 ns fine time constant, and a copy for the PMOS side alone left W at 0.47 V at ff, 1.62 V, 85 C.
+The current-limited Schmitt stages of the tap buffers have fixed limiters (a PMOS with its gate at ground, l = 8 um, and an NMOS with its gate at VIN, l = 16 um). At ff, 1.62 V, 85 C they let W swing only 0 to 0.76 V above about 85 MHz, so P0 to P9 stop while the ring runs on, and `benches/vco_ends.sp` finds no P0 edge at code 31. A scratch deck at tt showed the phases swinging only 76% of the supply at code 31 and 29% with BOOST. An attempt gave each limiter w = 0.42, l = 0.5 um with m = 16 and a copy of the ring's current, taken through a PMOS diode from BN and an NMOS diode from that (four more devices). On the block benches (`signoff sim` of vco_settle, vco_ends and vco_halt) the phases then swung fully at code 31, with and without BOOST, in both ranges at tt, slow, fast, sf at 1.8 V and 27 C, and ff at 1.62 V and 85 C. Every settling row of the 0.75 V range stayed met, code 31 at fine minimum read 70.36 MHz at slow, and vco_halt at tt restarted with the phases in order. Gating the limiters straight from BP and BN instead loaded those nodes, so a code step up at slow settled to 4.27% in 30 ns with a 42 ns fine time constant, and a copy for the PMOS side alone left W at 0.47 V at ff, 1.62 V, 85 C.
 
 In the converter the attempt failed. At tt, 1 mA, 0.75 V (`signoff sim` of closed_loop) VOUT held within 5 mV of the target for 1.8 us, then fell 53 mV in 0.2 us with no halt, as if the array had stopped switching, and UNDER boosted, which gave 58.2 mV of ripple and -18.4 mV of window margin. At fast, 1 mA the mean error was -10.49 mV, where the same run on the old VCO and the new comparator gave -1.68 mV. The block benches step the code and VCTRL but watch only the ring's bias, not the phases, so a tap bias that lags a step was never seen there. The old tap buffers were put back, and the failure at the crossing stays listed. A mend needs a bench that watches the phases through code and VCTRL steps.
 
