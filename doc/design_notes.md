@@ -316,4 +316,4 @@ The start-up deck stopped the transient when VOUT entered the window and then re
 The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C. 
 ## Recorded runs outside CI
 
-Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
+Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run, and its rerun with the mended deck was stopped unfinished after 100 minutes, to free the machine for the sign-off run. The load step at its second clock phase (`make step-phase`, `signoff sim` of step at fast with `phase=0.5` and the limit raised to 120 minutes, on the comparator before its inverter replica) gave 161.26 mV in the 0.60 V range after 1299 CPU seconds and then stopped with only one restart after the step back before the second step, so the bench's fixed time for the second step failed there too. The same run in the 0.75 V range was stopped unfinished after 66 minutes. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
