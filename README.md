@@ -26,29 +26,31 @@ The reference manual is `doc/datasheet.md`.
 
 ## Results
 
-Converter figures come from the whole converter at transistor level, with the drawn window comparator, StrongARM and ladder simulated from their extraction, in `signoff run signoff/saicap.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF OPEN). Block figures come from `signoff run signoff/blocks.toml` on the schematics (SIGNOFF OPEN) and from the drawn blocks' own configurations (SIGNOFF PASS each), in the same run. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
+Converter figures come from the whole converter at transistor level, with the drawn window comparator, StrongARM and ladder simulated from their extraction, in `signoff run signoff/saicap.toml` inside `.ci/run` on a clean clone (verdict SIGNOFF FAIL, only because the faulted model bench of the VCO DAC slip ran out of time, which is now listed). Block figures come from `signoff run signoff/blocks.toml` on the schematics (SIGNOFF OPEN) and from the drawn blocks' own configurations (SIGNOFF PASS each), in the same run. A row not met is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Conditions | Status |
 |---|---|---|---|---|
-| function_typical | within 10 mV | +1.27 mV | tt, 1 mA, 0.75 V | met |
-| function | within 10 mV | +1.27 mV at tt, +2.32 mV at slow, -1.69 mV at fast | 1 mA, 0.75 V | met |
-| efficiency_1ma | at least 55% | 65.18% at tt, 62.22% at slow, 61.34% at fast | 1 mA, 0.75 V | met |
-| efficiency_1ma_stretch | at least 65% | 65.18% at tt, 62.22% at slow, 61.34% at fast | 1 mA, 0.75 V | stretch, missed at slow and fast |
-| vout_2ma | within 10 mV | +1.05 mV at tt, +1.95 mV at fast (0.75 V); +1.87 mV at tt, +1.75 mV at slow, +2.44 mV at fast (0.60 V) | 2 mA | open: slow, 0.75 V ends at the bench's 30 minutes |
-| ripple_2ma | at most 15 mV | 8.16 mV at tt, 10.26 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
-| ripple_2ma_stretch | at most 8 mV | 8.16 mV at tt, 10.26 mV at fast | 2 mA, 0.75 V | stretch, missed |
-| loop_stability | at least 10 mV | 30.2 mV at tt, 28.4 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
-| load_step | at most 65 mV | no figure in CI; 112.48 mV at fast, 0.75 V outside CI | step bench | open: every corner ends at the bench's 15 minutes |
+| function_typical | within 10 mV | +1.30 mV | tt, 1 mA, 0.75 V | met |
+| function | within 10 mV | +1.30 mV at tt, +2.31 mV at slow, -1.68 mV at fast | 1 mA, 0.75 V | met |
+| efficiency_1ma | at least 55% | 64.95% at tt, 62.27% at slow, 60.99% at fast | 1 mA, 0.75 V | met |
+| efficiency_1ma_stretch | at least 65% | 64.95% at tt, 62.27% at slow, 60.99% at fast | 1 mA, 0.75 V | stretch, missed |
+| vout_2ma | within 10 mV | +1.09 mV at tt, +1.94 mV at fast (0.75 V); +2.85 mV at tt, +16.28 mV at slow, +2.38 mV at fast (0.60 V) | 2 mA | open: slow misses in the 0.60 V range and ends at the bench's 30 minutes in the 0.75 V range |
+| ripple_2ma | at most 15 mV | 7.79 mV at tt, 10.25 mV at fast | 2 mA, 0.75 V | open: slow ends at 30 minutes |
+| ripple_2ma_stretch | at most 8 mV | 7.79 mV at tt, 10.25 mV at fast | 2 mA, 0.75 V | stretch, missed at fast |
+| loop_stability | at least 10 mV | 30.33 mV at tt, 28.53 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
+| load_step | at most 65 mV | no figure in CI; 112.48 mV at fast, 0.75 V and 161.26 mV at fast, 0.60 V (second clock phase) outside CI | step bench | open: every corner ends at the bench's 15 minutes |
 | model_agreement | within 10 mV | no figure | step bench | open: the transistor step does not finish |
-| startup | at most 2 us | 0.046 us at tt, 0.124 us at slow, 0.035 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
-| input_current_20ua | at most 80 uA | 53.87 uA | model, tt, 20 uA, 0.75 V | met |
-| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 6.96 mV | slow, -20 C, 0.75 V | met |
-| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -8.11 mV | slow, -20 C, 0.60 V | met |
+| startup | at most 2 us | 0.047 us at tt, 0.073 us at slow, 0.033 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
+| startup_hold (project row) | within 35 mV for 0.5 us after entry | 121.34 mV at tt, 90.62 mV at slow, 139.87 mV at fast (0.60 V) | start-up deck | open: VOUT overshoots the window |
+| input_current_20ua | at most 80 uA | 56.07 uA | model, tt, 20 uA, 0.75 V | met |
+| threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 6.16 mV | slow, 85 C, 0.60 V | met |
+| threshold_bottom | within 10 mV, mean and 3 sigma of 40 samples | -6.22 mV | slow, 85 C, 0.60 V | met |
 | logic_bench | no failed case | 0 of 20 | Icarus, RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
 | flow_setup, flow_hold | at least 0 ns | 34.74 ns, 0.182 ns | routed controller, slow and fast, 5% derate | met |
 | flow_route | no violation | 0 | routed controller | met |
-| model sweep, search and pulse (project rows) | every load settles, margin at least 10 mV, pulse within 65 mV | 0 and 0 unsettled of 40, 14.94 mV, 50.10 mV | model, tt, both ranges | met at tt; slow and fast outside CI |
+| model sweep, search and pulse (project rows) | every load settles, margin at least 10 mV, pulse within 65 mV | 0 and 0 unsettled of 40, 14.40 mV, 50.00 mV | model, tt, both ranges | met at tt; slow and fast outside CI |
+| model_vco_overlap (project row) | adjacent codes overlap between the rail detectors' levels | 9.01% at the tightest carry | model bench's VCO runs, tt | met at tt; 1.30% at slow and 7.01% at fast outside CI |
 
 The block configurations hold the budgets that the converter rows rest on.
 
@@ -56,18 +58,18 @@ The block configurations hold the budgets that the converter rows rest on.
 |---|---|---|---|
 | ladder taps | within 0.5 mV | -0.08 to -0.02 mV over the corners and ranges; -0.12 mV extracted | met |
 | StrongARM offset | within 6 mV, mean and 3 sigma of 40 samples at slow | -5.81 mV on the schematic, -4.92 mV extracted | met |
-| comparator delays | UNDER 10 ns, OVER 12 ns, MID 20 ns at 1 mV/ns | 15.3 to 16.8, 15.5 to 19.1, 15.3 to 16.8 ns | UNDER and OVER missed |
-| comparator fast mode | 3 ns at 5 mV/ns | 8.4 to 9.9 ns | missed |
-| comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | 0.13 ns at most, one crossing, 22.6 uA | met |
-| comparator trip shift | within 1 mV | within 0.62 mV, 1.09 mV in fast mode at fast, 0.60 V; one comparator extracted 0.90 mV at slow | fast mode missed |
+| comparator delays | UNDER 10 ns, OVER 12 ns, MID 20 ns at 1 mV/ns | 11.61 to 12.73, 11.76 to 15.72, 11.57 to 12.68 ns on the schematic; 32 to 38 ns extracted at slow (outside CI) | UNDER, and OVER at tt and slow, missed |
+| comparator fast mode | 3 ns at 5 mV/ns | 4.29 to 6.11 ns | missed |
+| comparator edge, crossings, current | 1 ns, one crossing, 25 uA for three | 0.13 ns at most, one crossing, 22.76 uA | met |
+| comparator trip shift | within 1 mV | within 0.104 mV, fast mode included; one comparator extracted 0.38 mV at slow | met |
 | charge pump | 3.3% a pulse in acquisition, 0.2 to 0.4% in tracking, presets within 1% | 3.80 to 4.15%, 0.28 to 0.31%, met | met |
 | VCO settling | 3% in 30 ns, 1% wrong way, 30 ns fine, 6 ns boost | every row met in the 0.75 V range; in the 0.60 V range wrong way 0.40% and boost 3.10 ns at worst, code steps 13.0 to 16.4% and fine 52.5 to 62.5 ns | code steps and fine settling missed in the 0.60 V range |
 | VCO ends at fine minimum | code 31 at least 70 MHz at slow and at most 110 MHz at fast, code 0 at most 73 kHz | 71.4 MHz, 100.6 MHz, 48.3 kHz at worst | met |
 | controller presets on the kit cells | preset_mid at most 0.1 V while stepping to a high preset | 0.95 mV at worst | met |
-| drawn blocks | zero DRC errors, LVS match | window comparator 9620 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
-| planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps | met |
+| drawn blocks | zero DRC errors, LVS match | window comparator 9012 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
+| planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps; the VCO DAC slip is caught by model_vco_overlap outside CI (-17.51%) but its faulted model bench ends at 15 minutes in CI | open: the DAC slip in CI |
 
-The whole `.ci/run` took 1 hour 4 minutes 18 seconds on 8 cores and 294 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
+The last clean-clone `.ci/run` (commit 539678d) took 1 hour 19 minutes 48 seconds on 8 cores and 303 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. It ended SIGNOFF FAIL on saicap, because the faulted model bench of the VCO DAC slip ended at its 15 minutes. That miss is now listed in `signoff/pending`, and the run with the list has not been repeated. On a 2-core machine it would not finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 

@@ -63,41 +63,52 @@ The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`
 
 The table gives each row of the specification with its limit and the figure of the named run. Converter rows come from the whole converter at transistor level with the drawn core extracted. A row without a figure at some corner is listed with its reason in `signoff/pending`.
 
-Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations).
+Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` on commit 539678d (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| function_typical, mean VOUT error at 1 mA, 0.75 V | within 10 mV | +1.27 mV | tt | extracted |
-| function, as above | within 10 mV | +1.27 mV, +2.32 mV, -1.69 mV | tt, slow, fast | extracted |
-| vout_2ma, 0.75 V range | within 10 mV | +1.05 mV, +1.95 mV, slow not finished | tt, fast, slow | extracted |
-| vout_2ma, 0.60 V range | within 10 mV | +1.87 mV, +1.75 mV, +2.44 mV | tt, slow, fast | extracted |
-| ripple_2ma, 0.75 V range | at most 15 mV (8 mV stretch) | 8.16 mV, 10.26 mV, slow not finished | tt, fast, slow | extracted |
-| efficiency_1ma, 0.75 V range | at least 55% (65% stretch) | 65.18%, 62.22%, 61.34% | tt, slow, fast | extracted |
-| loop_stability, window margin at 2 mA | at least 10 mV | 30.2 mV, 28.4 mV, slow not finished | tt, fast, slow | extracted |
+| function_typical, mean VOUT error at 1 mA, 0.75 V | within 10 mV | +1.30 mV | tt | extracted |
+| function, as above | within 10 mV | +1.30 mV, +2.31 mV, -1.68 mV | tt, slow, fast | extracted |
+| vout_2ma, 0.75 V range | within 10 mV | +1.09 mV, +1.94 mV, slow not finished | tt, fast, slow | extracted |
+| vout_2ma, 0.60 V range | within 10 mV | +2.85 mV, +16.28 mV (missed), +2.38 mV | tt, slow, fast | extracted |
+| ripple_2ma, 0.75 V range | at most 15 mV (8 mV stretch) | 7.79 mV, 10.25 mV, slow not finished | tt, fast, slow | extracted |
+| efficiency_1ma, 0.75 V range | at least 55% (65% stretch) | 64.95%, 62.27%, 60.99% | tt, slow, fast | extracted |
+| loop_stability, window margin at 2 mA | at least 10 mV | 30.33 mV, 28.53 mV, slow not finished | tt, fast, slow | extracted |
 | loop_stability at 20 uA | at least 10 mV | not finished within 30 minutes | all | extracted |
 | load_step | at most 65 mV | not finished within 15 minutes | all | extracted |
-| startup, 0.60 V range | at most 2 us | 0.046 us, 0.124 us, 0.035 us | tt, slow, fast | extracted |
+| startup, 0.60 V range | at most 2 us | 0.047 us, 0.073 us, 0.033 us | tt, slow, fast | extracted |
 | startup, 0.75 V range | at most 2 us | not finished within 15 minutes | all | extracted |
-| input_current_20ua | at most 80 uA | 53.87 uA | tt | model |
-| threshold_top, mean and 3 sigma of 40 samples | within 10 mV | 6.96 mV | slow, -20 and 85 C | extracted |
-| threshold_bottom, as above | within 10 mV | -8.11 mV | slow, -20 and 85 C | extracted |
+| startup_hold, distance from the target over 0.5 us after entry, 0.60 V range (project row) | at most 35 mV | 121.34 mV, 90.62 mV, 139.87 mV (missed) | tt, slow, fast | extracted |
+| input_current_20ua | at most 80 uA | 56.07 uA | tt | model |
+| threshold_top, mean and 3 sigma of 40 samples | within 10 mV | 6.16 mV | slow, -20 and 85 C | extracted |
+| threshold_bottom, as above | within 10 mV | -6.22 mV | slow, -20 and 85 C | extracted |
 | logic_bench | no failed case | 0 of 20 | none | model and RTL |
 | flow_setup, flow_hold | at least 0 ns | 34.74 ns, 0.182 ns | slow and fast, 5% derate | flow |
 | flow_route | no violation | 0 | none | flow |
-| StrongARM offset, mean and 3 sigma of 40 samples | within 6 mV | -4.92 mV | slow | extracted block |
-| comparator delay, UNDER, OVER, MID from 35 mV at 1 mV/ns | 10, 12, 20 ns | 16.8, 19.1, 16.8 ns at worst (UNDER and OVER missed) | all | schematic |
-| comparator fast mode at 5 mV/ns | 3 ns | 9.9 ns at worst (missed) | all | schematic |
+| StrongARM offset, mean and 3 sigma of 40 samples | within 6 mV | -5.81 mV | slow | schematic |
+| comparator delay, UNDER, OVER, MID from 35 mV at 1 mV/ns | 10, 12, 20 ns | 12.73, 15.72, 12.68 ns at worst (UNDER, and OVER at tt and slow, missed) | all | schematic |
+| comparator fast mode at 5 mV/ns | 3 ns | 6.11 ns at worst (missed) | all | schematic |
+| comparator trip shift, fast mode included | within 1 mV | 0.104 mV at worst | all | schematic |
 | VCO settling, 0.75 V range: code step, wrong way, fine, boost | 3% in 30 ns, 1%, 30 ns, 6 ns | 2.06%, 0.37%, 29.5 ns, 1.04 ns at worst | all | schematic |
 | VCO settling, 0.60 V range | as above | 16.4%, 0.40%, 62.5 ns, 3.10 ns at worst (code step and fine missed) | all | schematic |
 | VCO code 31 at fine minimum, 0.75 V range | at least 70 MHz, at most 110 MHz | 71.4 MHz, 100.6 MHz | slow, fast | schematic |
 | VCO code 0 at fine minimum, 0.75 V range | at most 73 kHz | 48.3 kHz at worst | all | schematic |
-| model sweep, 40 loads a range, and searches below 2 mA | every load settles, margin at least 10 mV | all settle, 14.94 mV | tt | model |
+| model sweep, 40 loads a range, and searches below 2 mA | every load settles, margin at least 10 mV | all settle, 14.40 mV | tt | model |
+| model_vco_overlap, least overlap of adjacent codes at the DAC's carries (project row) | at least 0 | 9.01% | tt | model |
 
-At tt and 1 mA the run settles at +1.27 mV with 6.0 mV of ripple (below). The model's efficiency and ripple against load at tt follow.
+At tt and 1 mA the run settles at +1.30 mV with 5.9 mV of ripple (below). The model's efficiency and ripple against load at tt follow.
 
 ![closed loop at tt, 1 mA](plots/closed_loop_tt.png)
 
 ![efficiency and ripple against load, model at tt](plots/efficiency_ripple.png)
+
+The VCO's frequency at fine minimum against code, measured by the model bench's block runs at tt and drawn through the fitted step of each DAC bit. The shaded band is the range that the fine loop holds between the rail detectors, so adjacent codes must overlap in it.
+
+![VCO curve at tt](plots/vco_curve.png)
+
+Start-up in the 0.60 V range at 1 mA at the three corners, from the end of the supply ramp until 0.5 us after VOUT enters the window. VOUT overshoots the window after entry (row startup_hold, open).
+
+![start-up, 0.60 V range](plots/startup_0v60.png)
 
 The drawn core (window comparator, StrongARM, ladder), as written by `make layout`:
 
@@ -113,4 +124,4 @@ The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd, ma
 
 ## Known limitations
 
-Every open figure, and every part not yet built, is listed in `signoff/pending`. The main ones are the comparator recovery delays (15 to 19 ns against 10 and 12 ns), the VCO's settling in the 0.60 V range, the converter runs that end at their time limits (slow corner, 20 uA, load step, 0.75 V start-up), and the failures at the crossed corners in `doc/design_notes.md`. The load-step waveforms, the VCO curve and the start-up are not yet plotted, because their runs do not finish in CI.
+Every open figure, and every part not yet built, is listed in `signoff/pending`. The main ones are the comparator recovery delays (12 to 16 ns on the schematic against 10 and 12 ns, and about 2.7 times that on the drawn block), the overshoot after start-up, the VCO's settling in the 0.60 V range, the converter runs that end at their time limits (slow corner, 20 uA, load step, 0.75 V start-up), and the failures at the crossed corners in `doc/design_notes.md`. The load-step waveforms are not plotted, because the step runs do not finish in CI, and the start-up in the 0.75 V range is not plotted for the same reason.
