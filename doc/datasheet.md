@@ -55,7 +55,7 @@ The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`
 
 | Drawn block | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| window_comparator | 9620 um2 | 641 fF | clean | match |
+| window_comparator | 9012 um2 | 618 fF | clean | match |
 | strongarm | 25818 um2 | 629 fF | clean | match |
 | ladder | 24317 um2 | 946 fF | clean | match |
 
