@@ -313,7 +313,7 @@ After the VCO's range scaling moved to its last mirror, vco_settle in the 0.75 V
 
 ## Start-up overshoot
 
-The start-up deck stopped the transient when VOUT entered the window and then resumed it for another 0.5 us, but the entry stop was still armed, fired again at once, and ended every run at entry. The half microsecond after entry was therefore never simulated, and the 20 uA start-up runs recorded earlier saw only the entry itself. The deck now deletes the entry stop before it resumes. The run after entry shows a large overshoot: at tt, 1 mA, in the 0.60 V range (`signoff sim` of startup, 279 CPU seconds), VOUT enters the window 0.046 us after the ramp and rises on to 743.5 mV, 143.55 mV above the target, 45 ns later. A run with the comparator, ladder and control nodes saved showed the cause. After RST_N rises, UNDER asserts BOOST and the array runs at full scale, so VOUT climbs at about 11 mV/ns from 0 V. The three comparators start with about 600 mV on their idle side, far beyond the 35 mV of the comparator bench, and UNDER and OVER (in its fast mode) fall and rise only about 25 ns after VOUT crosses their taps. The ladder taps also still sit about 35 mV above their levels (Vtop 0.671 V against 0.635 V at 1.05 us), the ladder settling that is listed in `signoff/pending`. The halt then comes at 742 mV, and VOUT falls back through the window at 1.35 us and rises above it again at 1.45 us. Row startup_hold of `signoff/saicap.toml` now holds the largest distance from the target over the 0.5 us after entry to the 35 mV of the window, and it is open. The mend needs comparators that recover from the full supply-to-target overdrive as fast as from 35 mV, and ladder taps that settle within the ramp.
+The start-up deck stopped the transient when VOUT entered the window and then resumed it for another 0.5 us, but the entry stop was still armed, fired again at once, and ended every run at entry. The half microsecond after entry was therefore never simulated, and the 20 uA start-up runs recorded earlier saw only the entry itself. The deck now deletes the entry stop before it resumes. The run after entry shows a large overshoot: at tt, 1 mA, in the 0.60 V range (`signoff sim` of startup, 279 CPU seconds), VOUT enters the window 0.046 us after the ramp and rises on to 743.5 mV, 143.55 mV above the target, about 40 ns later. That run and the one with nodes saved used the comparator before its inverter replica; in the clean-clone run with the replica the overshoot after entry was 121.34 mV at tt, 90.62 mV at slow and 139.87 mV at fast. A run with the comparator, ladder and control nodes saved showed the cause. After RST_N rises, UNDER asserts BOOST and the array runs at full scale, so VOUT climbs at about 11 mV/ns from 0 V. The three comparators start with about 600 mV on their idle side, far beyond the 35 mV of the comparator bench, and UNDER and OVER (in its fast mode) fall and rise only about 25 ns after VOUT crosses their taps. The ladder taps also still sit about 35 mV above their levels (Vtop 0.671 V against 0.635 V at 1.05 us), the ladder settling that is listed in `signoff/pending`. The halt then comes at 742 mV, and VOUT falls back through the window at 1.35 us and rises above it again at 1.45 us. Row startup_hold of `signoff/saicap.toml` now holds the largest distance from the target over the 0.5 us after entry to the 35 mV of the window, and it is open. The mend needs comparators that recover from the full supply-to-target overdrive as fast as from 35 mV, and ladder taps that settle within the ramp.
 
 The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C. 
 ## Recorded runs outside CI
