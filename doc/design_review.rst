@@ -177,12 +177,12 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - Fast corner, a 2 mA pulse of 100 ns. The halt that follows lasts about 3 us, OVER's fast mode ran out during it, and the restart near 106 MHz met the slow OVER (peak 69 to 94 mV).
      - serious
      - Only running cycles count toward the 16 cycles of fast mode, and after a boost the next sub-step is code 30 at mid-range.
-     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The logic bench case ``fast_mode_16_cycles`` (row logic_bench). The model bench runs the 100 ns pulse from the settled 20 uA point in both ranges (row model_pulse, 50.10 mV at tt in the 0.75 V range). The transistor pulse at fast, 0.75 V did not finish within 120 minutes outside CI.
+     - Sequence bench (``fast_through_halt``, ``fast_for_16_running_cycles``, ``boost_point_steps_to_30``). The logic bench case ``fast_mode_16_cycles`` (row logic_bench). The model bench runs the 100 ns pulse from the settled 20 uA point in both ranges (row model_pulse, 50.00 mV at tt in the 0.75 V range). The transistor pulse at fast, 0.75 V did not finish within 120 minutes outside CI.
    * - 28
      - The CPU time of the sign-off did not add up: about 215 CPU minutes in all, and 36 minutes for the fast 20 uA run alone.
      - serious
      - A budget of 200 CPU minutes in all and 30 minutes a run. KLU in every converter run, start-up ended 0.5 us after VOUT enters the window, and the second clock phase, the load pulse and start-up into 20 uA as make targets outside CI.
-     - The CPU record in ``doc/design_notes.md``.
+     - The CPU record in ``doc/design_notes.md`` (303 CPU minutes in the last clean-clone run, over the budget). The start-up deck ended at entry until its entry stop was deleted before the resume, so its half microsecond after entry is simulated only since then (``doc/design_notes.md``, start-up overshoot).
    * - 29
      - The converter benches set one ring node low by an initial condition. Without it the ring left the reset point with several edges circulating, and a halt froze that mode.
      - serious
