@@ -294,6 +294,10 @@ With the capacitors settled on their restart phases no cell delivers charge unti
 
 A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, decision, pump and code nodes saved, gave -16.73 mV and shows the whole sequence. The start step chose code 18 at 0.693 V, 1.12 times the mid-range frequency of that code, which is almost the worst case of 1.127. The 5 ns reset preset VCTRL to 0.655 V. At reset release the ten flying capacitors, all at half the supply, delivered a 31 mA burst from VIN and lifted VOUT 18 mV within 3 ns. The first decision therefore went down, two acquisition pulses took VCTRL to 0.625 V, and the first reversal came as VOUT fell back through the target at 0.12 us. One acquisition pulse up brought VCTRL to 0.643 V, the tracking gear took over at 0.23 us with VCTRL 50 mV below its need, and it climbed about 1.2 mV a cycle, reaching 0.665 V at 2 us with VOUT 12 to 20 mV low throughout. A separate run of the ladder, the MID comparator and the StrongARM with VOUT ramped through the target (decision turning points 0.63 and 0.37 mV above the target at tt, 1.62 and 0.38 mV at fast) showed that the decision turns within 2 mV of the target, so the offset is the start, not the comparator. No start from reset avoids this, because the reset always presets mid-range and the release always enters the acquisition gear, so the row at fast waits for a loop that leaves the acquisition gear on a later reversal or has a middle gear. Both need flops beyond the 80-cell budget of the controller (78 cells are used). In the clean-clone `.ci/run` after the VCO's full-scale trim, the start step found code 20 at 0.682 V at tt, just below the mid-range preset of 0.693 V, and the function row read +1.27 mV at tt, +2.32 mV at slow and -1.69 mV at fast, all met. Each run still enters the acquisition gear from reset, so the figure at a corner rests on how far the needed frequency lies from the start code's mid-range preset (at most 12.7%), and a change to the VCO's curve can move it again.
 
+## Carry at 2 mA, slow, 0.60 V range
+
+In the clean-clone run on commit 539678d, with the comparator's inverter replica, vout_2ma at slow in the 0.60 V range read +16.28 mV, where the run before gave +1.75 mV. The saved waveforms show the cause. The start step chose code 28 at 0.748 V, just above the high preset of 0.744 V, and VOUT held within 5 mV of the target for 1.2 us while the tracking gear walked VCTRL up to 0.750 V. The rail detector then carried the code up, VOUT rose by 30 mV to just under Vtop with no halt, and the pump brought VCTRL down only from 1.5 us on, so the second microsecond averaged 16 mV high with 36.3 mV of ripple. The comparator is not in this path, because no halt or boost occurred. The start point sits within 4 mV of the high preset and about 2 mV below the upper rail's threshold at that corner, so a small drift decides whether the run carries within 2 us. No fix has been made. A start from the point to which the model settles (model_start) or a start point kept further from the upper rail would remove the dependence on the bench's start, and the row stays in `signoff/pending` with this figure.
+
 ## Load step at fast through boost and halt cycles
 
 The step bench at fast in the 0.75 V range was run outside CI with its time limit raised from 15 to 90 minutes in a copy of the configuration (`signoff sim` of step, 78-cell controller, 24-MOSFET cell driver, the VCO before its last full-scale trim). The transient took 2126 s and the whole bench 2185 CPU seconds, so it cannot finish within the 30 minutes a run either. The 2 mA step at 0.3 us took VOUT to -71 mV, the boost then overshot to +112.5 mV, and for the 2 us at 2 mA the converter cycled between boosts and halts with VOUT between -38 and +108 mV. Each restart at Vmid let VOUT fall at 1 mV/ns while MID and the ring restart took their time, so VOUT passed Vbot, UNDER boosted again and code 31 overshot again. When the load stepped back, VOUT sat 81 mV above the target and fell at the 20 uA rate of 9 mV a microsecond, so it reached Vmid only 8.7 us later. No restart came before the second step, and the bench stopped with that error after printing 112.48 mV. The causes are the comparator delays that are still open rows: OVER's fast mode takes 8.4 to 9.9 ns against 3 ns, and MID and UNDER 15 to 19 ns against 20 and 10 ns. The bench's fixed time for the second step also assumes halts of about 3.5 us after the step back, which a large overshoot breaks. The same bench at tt, started alongside and sharing the machine with a clean-clone `.ci/run` for its last 40 minutes, had not finished after its 90 minutes.
