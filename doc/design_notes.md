@@ -296,7 +296,7 @@ A fifth run at fast, 1 mA, 0.75 V, on the 78-cell controller with the gear, deci
 
 ## Carry at 2 mA, slow, 0.60 V range
 
-In the clean-clone run on commit 539678d, with the comparator's inverter replica, vout_2ma at slow in the 0.60 V range read +16.28 mV, where the run before gave +1.75 mV. The saved waveforms show the cause. The start step chose code 28 at 0.748 V, just above the high preset of 0.744 V, and VOUT held within 5 mV of the target for 1.2 us while the tracking gear walked VCTRL up to 0.750 V. The rail detector then carried the code up, VOUT rose by 30 mV to just under Vtop with no halt, and the pump brought VCTRL down only from 1.5 us on, so the second microsecond averaged 16 mV high with 36.3 mV of ripple. The comparator is not in this path, because no halt or boost occurred. The start point sits within 4 mV of the high preset and about 2 mV below the upper rail's threshold at that corner, so a small drift decides whether the run carries within 2 us. No fix has been made. A start from the point to which the model settles (model_start) or a start point kept further from the upper rail would remove the dependence on the bench's start, and the row stays in `signoff/pending` with this figure.
+In the clean-clone run on commit 539678d, with the comparator's inverter replica, vout_2ma at slow in the 0.60 V range read +16.28 mV, where the run before gave +1.75 mV. The saved waveforms show the cause. The start step chose code 28 at 0.748 V, just above the high preset of 0.744 V, and VOUT held within 5 mV of the target for 1.2 us while the tracking gear walked VCTRL up to 0.750 V. The rail detector then carried the code up, VOUT rose by 30 mV to just under Vtop with no halt, and the pump brought VCTRL down only from 1.5 us on, so the second microsecond averaged 16 mV high with 36.3 mV of ripple. The comparator is not in this path, because no halt or boost occurred. The run carried after VCTRL had moved only 2 mV above its start, so a small drift decides whether the run carries within 2 us. No fix has been made. A start from the point to which the model settles (model_start) or a start point kept further from the upper rail would remove the dependence on the bench's start, and the row stays in `signoff/pending` with this figure.
 
 ## Load step at fast through boost and halt cycles
 
