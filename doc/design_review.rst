@@ -188,3 +188,8 @@ The first whole converter was read netlist by netlist, and its run at tt, 2 mA, 
      - serious
      - HALT and reset hold the ring in a pattern with exactly one edge to launch.
      - ``benches/vco_halt.sp`` and every converter bench, none of which sets a ring node.
+   * - 30
+     - Typical, 0.75 V start-up. The boosted ring outruns the tap buffers, so the phases stop and VOUT never enters the window.
+     - serious
+     - Not fixed.
+     - ``startup.settle_us`` at tt, listed in ``signoff/pending``.

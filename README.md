@@ -40,7 +40,7 @@ Converter figures come from the whole converter at transistor level, with the dr
 | loop_stability | at least 10 mV | 30.33 mV at tt, 28.53 mV at fast (2 mA) | 0.75 V | open: slow 2 mA and every 20 uA point end at 30 minutes |
 | load_step | at most 65 mV | no figure in CI; 112.48 mV at fast, 0.75 V and 161.26 mV at fast, 0.60 V (second clock phase) outside CI | step bench | open: every corner ends at the bench's 15 minutes |
 | model_agreement | within 10 mV | no figure | step bench | open: the transistor step does not finish |
-| startup | at most 2 us | 0.047 us at tt, 0.073 us at slow, 0.033 us at fast (0.60 V) | start-up deck | open: the 0.75 V runs end at 15 minutes |
+| startup | at most 2 us | 0.047 us at tt, 0.073 us at slow, 0.033 us at fast (0.60 V) | start-up deck | open: the 0.75 V range fails at tt, where the phases stop under BOOST |
 | startup_hold (project row) | within 35 mV for 0.5 us after entry | 121.34 mV at tt, 90.62 mV at slow, 139.87 mV at fast (0.60 V) | start-up deck | open: VOUT overshoots the window |
 | input_current_20ua | at most 80 uA | 56.07 uA | model, tt, 20 uA, 0.75 V | met |
 | threshold_top | within 10 mV, mean and 3 sigma of 40 samples | 6.16 mV | slow, 85 C, 0.60 V | met |

@@ -6,7 +6,7 @@ Saicap is a fully integrated 2:1 switched-capacitor step-down converter for SKY1
 
 Ten 2:1 cells of 20 pF each switch on ten interleaved phases of a five-stage current-starved ring VCO. A cell connects its capacitor between VIN and VOUT in one phase and between VOUT and ground in the other, so the array's open-circuit output is VIN/2 and its output resistance is R_FSL + 1/(4 C f) with C the total flying capacitance and f the VCO frequency. The load sets how far VOUT sits below VIN/2, and regulation sets f.
 
-In steady state a StrongARM comparator, clocked by CLK at 10 MHz, compares VOUT with the target (Vmid) once a cycle and pumps the VCO's fine control voltage (VCTRL) up or down. Three instances of a continuous-time window comparator watch VOUT against Vtop (target + 35 mV), Vmid and Vbot (target - 35 mV). Above Vtop every switch opens and the ring stops at once (a halt), and switching restarts when VOUT falls back to Vmid. Below Vbot while switching, the VCO's DAC goes to full scale at once (a boost) and the code register takes code 31.
+In steady state a StrongARM comparator, clocked by CLK at 10 MHz, compares VOUT with the target (Vmid) once a cycle and pumps the VCO's fine control voltage (VCTRL) up or down. Three instances of a continuous-time window comparator watch VOUT against Vtop (target + 35 mV), Vmid and Vbot (target - 35 mV). Above Vtop every switch opens and the ring stops at once (a halt), and switching restarts when VOUT falls back to Vmid. Below Vbot while switching, the VCO's DAC goes to full scale at once (a boost) and the code register takes code 31. In the 0.75 V range at tt and slow the boosted ring runs faster than the tap buffers follow, so the phases stop and VOUT falls instead of recovering, whether the fall below Vbot comes from start-up, a load step or a reset under load.
 
 The VCO has 32 coarse codes spaced about 1.27 apart and a fine range of at least 1.47 at every code. Each halt steps the coarse search down by one sub-step: a code runs first at its high VCTRL preset (1.127 times mid-range in frequency) and then at mid-range, and the VCO sees the next sub-step from the moment the halt sets. After every restart, code change, carry and reset release the charge pump moves the frequency about 4% a clock cycle (acquisition) until the StrongARM's decision first reverses, and about 0.3% a cycle after it (tracking). A fine loop that reaches an end of its range carries the code one step toward that end and presets VCTRL to mid-range.
 
@@ -63,7 +63,7 @@ The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`
 
 The table gives each row of the specification with its limit and the figure of the named run. Converter rows come from the whole converter at transistor level with the drawn core extracted. A row without a figure at some corner is listed with its reason in `signoff/pending`.
 
-Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` on commit 539678d (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations).
+Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` on commit 539678d (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations), except the failed start-up at tt in the 0.75 V range, which a run of the start-up deck with its phase and control nodes saved shows (`doc/design_notes.md`, 0.75 V start-up under boost).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -77,7 +77,8 @@ Source "extracted" is the whole converter at transistor level with the drawn cor
 | loop_stability at 20 uA | at least 10 mV | not finished within 30 minutes | all | extracted |
 | load_step | at most 65 mV | not finished within 15 minutes | all | extracted |
 | startup, 0.60 V range | at most 2 us | 0.047 us, 0.073 us, 0.033 us | tt, slow, fast | extracted |
-| startup, 0.75 V range | at most 2 us | not finished within 15 minutes | all | extracted |
+| startup, 0.75 V range | at most 2 us | fails at tt: VOUT never enters the window, because the phases stop under BOOST | tt | extracted |
+| startup, 0.75 V range | at most 2 us | not finished within 15 minutes | slow, fast | extracted |
 | startup_hold, distance from the target over 0.5 us after entry, 0.60 V range (project row) | at most 35 mV | 121.34 mV, 90.62 mV, 139.87 mV (missed) | tt, slow, fast | extracted |
 | input_current_20ua | at most 80 uA | 56.07 uA | tt | model |
 | threshold_top, mean and 3 sigma of 40 samples | within 10 mV | 6.16 mV | slow, -20 and 85 C | extracted |
@@ -124,4 +125,4 @@ The controller is synthesised by `make ctrl` with Yosys onto sky130_fd_sc_hd, ma
 
 ## Known limitations
 
-Every open figure, and every part not yet built, is listed in `signoff/pending`. The main ones are the comparator recovery delays (12 to 16 ns on the schematic against 10 and 12 ns, and about 2.7 times that on the drawn block), the overshoot after start-up, the VCO's settling in the 0.60 V range, the converter runs that end at their time limits (slow corner, 20 uA, load step, 0.75 V start-up), and the failures at the crossed corners in `doc/design_notes.md`. The load-step waveforms are not plotted, because the step runs do not finish in CI, and the start-up in the 0.75 V range is not plotted for the same reason.
+Every open figure, and every part not yet built, is listed in `signoff/pending`. The main ones are the comparator recovery delays (12 to 16 ns on the schematic against 10 and 12 ns, and about 2.7 times that on the drawn block), the overshoot after start-up, the start-up in the 0.75 V range that fails at tt because the phases stop under BOOST, the VCO's settling in the 0.60 V range, the converter runs that end at their time limits (slow corner, 20 uA, load step), and the failures at the crossed corners in `doc/design_notes.md`. The load-step waveforms are not plotted, because the step runs do not finish in CI. The start-up in the 0.75 V range is not plotted either, because VOUT never enters the window at tt and the deck writes its waveform only at the end of a run, which the bench's 15 minutes cut off.

@@ -251,7 +251,7 @@ The whole `.ci/run` on a clean clone took 1 hour 7 minutes 19 seconds on 8 cores
 | 2 mA, 0.60 V | 413 s | 849 s | 305 s |
 | 20 uA, 0.75 V | over 30 min | over 30 min | over 30 min |
 
-The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six step runs and the three start-ups in the 0.75 V range end at their 15 minutes. The table below gives the cost of each bench in the earlier run.
+The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six step runs and the three start-ups in the 0.75 V range end at their 15 minutes, and at tt the start-up is a failure (0.75 V start-up under boost). The table below gives the cost of each bench in the earlier run.
 
 | Bench | Runs | Simulated | Wall time a run (8 cores shared) |
 |---|---|---|---|
@@ -259,7 +259,7 @@ The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six 
 | closed_loop, 2 mA | 6 | 2 us | transient 484 to 1420 s, plus 2 to 5 minutes of start step; slow, 0.75 V: over 30 min |
 | closed_loop, 20 uA | 3 | five R_out C_out, 30 to 120 us | over 30 min at every corner |
 | step | 6 | about 13 us | over 15 min at every corner |
-| startup | 6 | until 0.5 us after entry | 0.60 V: under 4 min; 0.75 V: over 15 min at every corner |
+| startup | 6 | until 0.5 us after entry | 0.60 V: under 4 min; 0.75 V: over 15 min at every corner, at tt because VOUT never enters the window |
 | thresholds | 160 | slow ramps on the extracted core | about 15 s each |
 | model, logic, flow | 3 | block runs and Icarus; the OpenROAD flow | about 2.5, 0.7 and 5 min |
 | blocks.toml | 135 | block benches, 40 StrongARM samples, the ladder fault | about 5 min on 8 cores |
@@ -319,7 +319,16 @@ After the VCO's range scaling moved to its last mirror, vco_settle in the 0.75 V
 
 The start-up deck stopped the transient when VOUT entered the window and then resumed it for another 0.5 us, but the entry stop was still armed, fired again at once, and ended every run at entry. The half microsecond after entry was therefore never simulated, and the 20 uA start-up runs recorded earlier saw only the entry itself. The deck now deletes the entry stop before it resumes. The run after entry shows a large overshoot: at tt, 1 mA, in the 0.60 V range (`signoff sim` of startup, 279 CPU seconds), VOUT enters the window 0.046 us after the ramp and rises on to 743.5 mV, 143.55 mV above the target, about 40 ns later. That run and the one with nodes saved used the comparator before its inverter replica; in the clean-clone run with the replica the overshoot after entry was 121.34 mV at tt, 90.62 mV at slow and 139.87 mV at fast. A run with the comparator, ladder and control nodes saved showed the cause. After RST_N rises, UNDER asserts BOOST and the array runs at full scale, so VOUT climbs at about 11 mV/ns from 0 V. The three comparators start with about 600 mV on their idle side, far beyond the 35 mV of the comparator bench, and UNDER and OVER (in its fast mode) fall and rise only about 25 ns after VOUT crosses their taps. The ladder taps also still sit about 35 mV above their levels (Vtop 0.671 V against 0.635 V at 1.05 us), the ladder settling that is listed in `signoff/pending`. The halt then comes at 742 mV, and VOUT falls back through the window at 1.35 us and rises above it again at 1.45 us. Row startup_hold of `signoff/saicap.toml` now holds the largest distance from the target over the 0.5 us after entry to the 35 mV of the window, and it is open. The mend needs comparators that recover from the full supply-to-target overdrive as fast as from 35 mV, and ladder taps that settle within the ramp.
 
-The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C. 
+The comparator with the inverter replica was run again at all eight crossings (`signoff sim` of the comparator bench, both levels, 8 runs). Every trip shift is within 0.27 mV, fast mode included (3.60 mV at fs before), every edge is under 0.13 ns with one crossing, and three comparators draw at most 22.76 uA. The delays stay open as at the locked corners, at worst 14.33 ns for UNDER at ss, 1.62 V, 85 C, and 15.72 ns for OVER and 6.11 ns in fast mode at ss with low resistors and high capacitors, 1.62 V, -20 C.
+
+## 0.75 V start-up under boost
+
+The start-up deck in the 0.75 V range (1 mA, START_CODE 31, drawn core extracted) ends at its 15 minutes at every corner in the sign-off, which was taken for the cost of simulating code 31. A run of the deck at tt with the phase and control nodes saved shows a failure instead. At the release of RST_N, VOUT holds only what the flying capacitors hand it, far below Vbot, so UNDER asserts BOOST. From then on P0 to P9 make no edge, VOUT decays through the load toward ground, and it never enters the window.
+
+The VCO alone, wired and biased as in `circuits/saicap.spice` and loaded by `sc_array`, shows the cause. In the 0.75 V range XBR, switched in by RANGE through XSBR, adds its 72 units to the boost current of XBS, so the boosted ring runs well above its code-31 frequency, beyond what the current-limited Schmitt stages of the tap buffers follow. P0 swings only a fraction of the supply at tt and hardly moves at slow. At fast the phases still follow. With XSBR's gate held low, so that XBS alone sets the boost, the phases swing fully at tt and slow. In the 0.60 V range the boosted phases follow at every corner. The scratch-deck reading of the phases at 29% of the supply under BOOST at tt (VCO tap buffers at the low supply) showed this fault. The VCO's boost row reads the ring's bias current, not its phases, so no block bench sees it.
+
+The same boost follows any fall of VOUT below Vbot in that range, so a load step or a reset under load meets it too. Start-up into 20 uA in this range entered the window on the VCO before its range scaling moved to the last mirror, when the boost had no units switched by RANGE (recorded runs below), and that case has not been run to its end since. No fix has been made. A boost that the tap buffers follow, or tap buffers that follow the boosted ring, needs a bench that watches the phases under BOOST, and row startup stays in `signoff/pending`.
+
 ## Recorded runs outside CI
 
-Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run, and its rerun with the mended deck was stopped unfinished after 100 minutes, to free the machine for the sign-off run. The load step at its second clock phase (`make step-phase`, `signoff sim` of step at fast with `phase=0.5` and the limit raised to 120 minutes, on the comparator before its inverter replica) gave 161.26 mV in the 0.60 V range after 1299 CPU seconds and then stopped with only one restart after the step back before the second step, so the bench's fixed time for the second step failed there too. The same run in the 0.75 V range was stopped unfinished after 66 minutes. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
+Start-up into 20 uA (the cases of `make startup-light`, run as `signoff sim` of startup at tt with `load=20e-6` and `hold=6e-6` on the drawn core, with the bench's time limit raised from 15 to 120 minutes in a copy of the configuration) was first recorded as staying within 34.4 and 34.96 mV of the target for 6 us after entry, but those runs had ended at entry (see start-up overshoot above), so the figures were only the entry points. With the mended deck the 0.60 V range entered the window 0.045 us after the ramp, rose to 750.1 mV (150.06 mV above the target) at 1.085 us, and at 20 uA fell back at about 11 mV/us, so VOUT was still 85 mV high 6 us after entry. That run took 520 CPU seconds. The 0.75 V range took 3764 CPU seconds to entry in the earlier run, and its rerun with the mended deck was stopped after 100 minutes, before the deck wrote its waveform, to free the machine for the sign-off run. The load step at its second clock phase (`make step-phase`, `signoff sim` of step at fast with `phase=0.5` and the limit raised to 120 minutes, on the comparator before its inverter replica) gave 161.26 mV in the 0.60 V range after 1299 CPU seconds and then stopped with only one restart after the step back before the second step, so the bench's fixed time for the second step failed there too. The same run in the 0.75 V range was stopped unfinished after 66 minutes. The load step at its second clock phase and the 100 ns load pulse at fast have not finished: the pulse run at fast in the 0.75 V range did not finish within the same raised limit of 120 minutes.
