@@ -267,6 +267,8 @@ The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six 
 
 The clean-clone run on commit 539678d, after the model's DAC steps, the comparator's inverter replica and the start-up deck's half microsecond after entry, took 1 hour 19 minutes 48 seconds and 303 CPU minutes (18023 s user, 168 s system). Its closed_loop transients took 442 s (tt), 1515 s (slow) and 335 s (fast) at 1 mA, 886 and 501 s at 2 mA in the 0.75 V range (tt, fast), and 451, 812 and 329 s at 2 mA in the 0.60 V range. The same thirteen runs ended at their limits, and the model bench under the planted DAC slip ended at its 15 minutes, so that fault's row gave no value and the run ended SIGNOFF FAIL. The faulted model hunts through the 0.60 V sweep, and every unsettled point runs its full 3 ms of model time in Icarus. Run alone with a 60-minute limit (`signoff sim` of the model bench with the patch, tt), the faulted bench took 27 minutes 48 seconds and 1664 CPU seconds, 1157 s of it in the 0.60 V sweep with seven loads unsettled, and gave -17.51% on the overlap row. The miss is listed in `signoff/pending` until the sweep stops an unsettled point by a count of carries rather than by its full time.
 
+The clean-clone run on commit 90df193, whose change after 539678d touched only documents, took 1 hour 28 minutes 0 seconds and 320 CPU minutes (19019 s user, 193 s system) with the machine to itself. Every converter and model figure that it read is the same as in the run on 539678d, but the slow 1 mA, 0.75 V closed_loop point ended at its 30-minute limit. Its start step took about 2 minutes and chose code 25 at 0.713 V, so the transient, which took 1515 s in the run before, had about 28 minutes and did not finish. function and efficiency_1ma therefore had no value at slow, and saicap ended SIGNOFF FAIL. Whether this point finishes rests on the machine's speed, so it is carried under ci_cpu_budget in `signoff/pending` and not under the rows' own keys, which signoff fails whenever nothing fails under them, as in the run before.
+
 With `.options klu` the first 0.3 us of closed_loop at tt, 1 mA took 78.6 s of analysis against 147.2 s with the default solver (554 and 576 accepted time points). Each run of the whole converter also spends about 2 minutes before its first time point, mostly in subcircuit and parameter expansion of the kit's device models, which every start-step run pays again. A transient costs 4.5 to 10 CPU minutes a simulated microsecond at 1 and 2 mA, two to three times the first circuit's figures, for three measured reasons: the controller grew from 726 to 1212 MOSFETs, the VCO needs about ten Newton iterations a time point on its own (Schmitt triggers and nanoampere nodes, `benches/vco_curve.sp`), and the gear and preset logic runs every cycle. 
 
 ## Where a converter run spends its time
