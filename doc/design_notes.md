@@ -259,7 +259,7 @@ The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six 
 | closed_loop, 2 mA | 6 | 2 us | transient 484 to 1420 s, plus 2 to 5 minutes of start step; slow, 0.75 V: over 30 min |
 | closed_loop, 20 uA | 3 | five R_out C_out, 30 to 120 us | over 30 min at every corner |
 | step | 6 | about 13 us | over 15 min at every corner |
-| startup | 6 | until 0.5 us after entry | 0.60 V: under 4 min; 0.75 V: over 15 min at every corner, at tt because VOUT never enters the window |
+| startup | 6 | until 0.5 us after entry | 0.60 V: under 4 min; 0.75 V: over 15 min at every corner |
 | thresholds | 160 | slow ramps on the extracted core | about 15 s each |
 | model, logic, flow | 3 | block runs and Icarus; the OpenROAD flow | about 2.5, 0.7 and 5 min |
 | blocks.toml | 135 | block benches, 40 StrongARM samples, the ladder fault | about 5 min on 8 cores |
@@ -267,7 +267,7 @@ The slow 1 mA point ends within about 2 minutes of its 30-minute limit. The six 
 
 The clean-clone run on commit 539678d, after the model's DAC steps, the comparator's inverter replica and the start-up deck's half microsecond after entry, took 1 hour 19 minutes 48 seconds and 303 CPU minutes (18023 s user, 168 s system). Its closed_loop transients took 442 s (tt), 1515 s (slow) and 335 s (fast) at 1 mA, 886 and 501 s at 2 mA in the 0.75 V range (tt, fast), and 451, 812 and 329 s at 2 mA in the 0.60 V range. The same thirteen runs ended at their limits, and the model bench under the planted DAC slip ended at its 15 minutes, so that fault's row gave no value and the run ended SIGNOFF FAIL. The faulted model hunts through the 0.60 V sweep, and every unsettled point runs its full 3 ms of model time in Icarus. Run alone with a 60-minute limit (`signoff sim` of the model bench with the patch, tt), the faulted bench took 27 minutes 48 seconds and 1664 CPU seconds, 1157 s of it in the 0.60 V sweep with seven loads unsettled, and gave -17.51% on the overlap row. The miss is listed in `signoff/pending` until the sweep stops an unsettled point by a count of carries rather than by its full time.
 
-The clean-clone run on commit 90df193, whose change after 539678d touched only documents, took 1 hour 28 minutes 0 seconds and 320 CPU minutes (19019 s user, 193 s system) with the machine to itself. Every converter and model figure that it read is the same as in the run on 539678d, but the slow 1 mA, 0.75 V closed_loop point ended at its 30-minute limit. Its start step took about 2 minutes and chose code 25 at 0.713 V, so the transient, which took 1515 s in the run before, had about 28 minutes and did not finish. function and efficiency_1ma therefore had no value at slow, and saicap ended SIGNOFF FAIL. Whether this point finishes rests on the machine's speed, so it is carried under ci_cpu_budget in `signoff/pending` and not under the rows' own keys, which signoff fails whenever nothing fails under them, as in the run before.
+The clean-clone run on commit 90df193, whose change after 539678d touched only documents, took 1 hour 28 minutes 0 seconds and 320 CPU minutes (19019 s user, 193 s system) with the machine to itself. Every converter and model figure that it read is the same as in the run on 539678d, but the slow 1 mA, 0.75 V closed_loop point ended at its 30-minute limit. Its start step took about 2 minutes and chose code 25 at 0.713 V, so the transient, which took 1515 s in the run before, had about 28 minutes and did not finish. function and efficiency_1ma therefore had no value at slow, and saicap ended SIGNOFF FAIL. Whether this point finishes rests on the machine's speed, so it is carried under ci_cpu_budget in `signoff/pending` and not under the rows' own keys, which signoff fails whenever nothing fails under them, as in the run before. No fix has been made. The fix lies in the run's cost, through a start from the model's settled point (model_start) or fewer MOSFET instances.
 
 With `.options klu` the first 0.3 us of closed_loop at tt, 1 mA took 78.6 s of analysis against 147.2 s with the default solver (554 and 576 accepted time points). Each run of the whole converter also spends about 2 minutes before its first time point, mostly in subcircuit and parameter expansion of the kit's device models, which every start-step run pays again. A transient costs 4.5 to 10 CPU minutes a simulated microsecond at 1 and 2 mA, two to three times the first circuit's figures, for three measured reasons: the controller grew from 726 to 1212 MOSFETs, the VCO needs about ten Newton iterations a time point on its own (Schmitt triggers and nanoampere nodes, `benches/vco_curve.sp`), and the gear and preset logic runs every cycle. 
 
@@ -327,7 +327,7 @@ The comparator with the inverter replica was run again at all eight crossings (`
 
 The start-up deck in the 0.75 V range (1 mA, START_CODE 31, drawn core extracted) ends at its 15 minutes at every corner in the sign-off, which was taken for the cost of simulating code 31. A run of the deck at tt with the phase and control nodes saved shows a failure instead. At the release of RST_N, VOUT holds only what the flying capacitors hand it, far below Vbot, so UNDER asserts BOOST. From then on P0 to P9 make no edge, VOUT decays through the load toward ground, and it never enters the window.
 
-The VCO alone, wired and biased as in `circuits/saicap.spice` and loaded by `sc_array`, shows the cause. In the 0.75 V range XBR, switched in by RANGE through XSBR, adds its 72 units to the boost current of XBS, so the boosted ring runs well above its code-31 frequency, beyond what the current-limited Schmitt stages of the tap buffers follow. P0 swings only a fraction of the supply at tt and hardly moves at slow. At fast the phases still follow. With XSBR's gate held low, so that XBS alone sets the boost, the phases swing fully at tt and slow. In the 0.60 V range the boosted phases follow at every corner. The scratch-deck reading of the phases at 29% of the supply under BOOST at tt (VCO tap buffers at the low supply) showed this fault. The VCO's boost row reads the ring's bias current, not its phases, so no block bench sees it.
+A scratch deck of the VCO alone, wired and biased as in `circuits/saicap.spice` and loaded by `sc_array`, shows the cause. In the 0.75 V range XBR, switched in by RANGE through XSBR, adds its 72 units to the boost current of XBS, so the boosted ring runs well above its code-31 frequency, beyond what the current-limited Schmitt stages of the tap buffers follow. P0 swings only a fraction of the supply at tt and hardly moves at slow. At fast the phases still follow. With XSBR's gate held low, so that XBS alone sets the boost, the phases swing fully at tt and slow. In the 0.60 V range the boosted phases follow at every corner. The scratch-deck reading of the phases at 29% of the supply under BOOST at tt (VCO tap buffers at the low supply) showed this fault. The VCO's boost row reads the ring's bias current, not its phases, so no block bench sees it.
 
 The same boost follows any fall of VOUT below Vbot in that range, so a load step or a reset under load meets it too. Start-up into 20 uA in this range entered the window on the VCO before its range scaling moved to the last mirror, when the boost had no units switched by RANGE (recorded runs below), and that case has not been run to its end since. No fix has been made. A boost that the tap buffers follow, or tap buffers that follow the boosted ring, needs a bench that watches the phases under BOOST, and row startup stays in `signoff/pending`.
 
