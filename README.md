@@ -69,7 +69,7 @@ The block configurations hold the budgets that the converter rows rest on.
 | drawn blocks | zero DRC errors, LVS match | window comparator 9012 um2, StrongARM 25818 um2, ladder 24317 um2 | met |
 | planted faults | caught | ladder tap in the schematic, ladder tap in the layout, code counter that wraps; the VCO DAC slip is caught by model_vco_overlap outside CI (-17.51%) but its faulted model bench ends at 15 minutes in CI | open: the DAC slip in CI |
 
-The clean-clone `.ci/run` on commit 539678d, which gave the figures above, took 1 hour 19 minutes 48 seconds on 8 cores and 303 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. It ended SIGNOFF FAIL on saicap only because the faulted model bench of the VCO DAC slip ended at its 15 minutes, a miss now listed in `signoff/pending`. The last clean-clone run, on commit 90df193, which changed only documents, took 1 hour 28 minutes 0 seconds and 320 CPU minutes and read the same converter and model figures, but its slow 1 mA, 0.75 V closed_loop point ended at its 30-minute limit, so function and efficiency_1ma had no value at slow and saicap ended SIGNOFF FAIL again. On a 2-core machine neither run would finish within CI's 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
+The figures above come from the clean-clone `.ci/run` on commit 539678d, and the last one, on commit 6ab0f07 (documents only since), read the same. That run, with `../shared` beside the clone and HOME empty, exited 0 with saicap SIGNOFF OPEN after 1 hour 25 minutes 7 seconds on 8 cores and 341 CPU minutes, over the budget of 200 CPU minutes, although 13 of its converter runs end at their time limits. Its slow 1 mA, 0.75 V closed_loop point finished about 2 minutes inside its 30-minute limit, and in the run on 90df193 it did not, so saicap ended SIGNOFF FAIL there (`signoff/pending`, ci_cpu_budget). On a 2-core machine CI would not finish within its 120 minutes. The cost of each bench is recorded in `doc/design_notes.md`.
 
 ## Running it
 

@@ -63,7 +63,7 @@ The window comparator, the StrongARM and the ladder are drawn (`layout/core.tcl`
 
 The table gives each row of the specification with its limit and the figure of the named run. Converter rows come from the whole converter at transistor level with the drawn core extracted. A row without a figure at some corner is listed with its reason in `signoff/pending`.
 
-Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` on commit 539678d (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations), except the failed start-up at tt in the 0.75 V range, seen in a run of the start-up deck outside CI with the phases saved (`doc/design_notes.md`, 0.75 V start-up under boost).
+Source "extracted" is the whole converter at transistor level with the drawn core extracted, "schematic" a block bench on its schematic, "model" the real-number model with parameters fitted at the corner, and "flow" the routed controller. Every figure is from the clean-clone `.ci/run` on commit 539678d, whose converter and model figures the run on 6ab0f07 repeated (`signoff run` of `signoff/saicap.toml`, `signoff/blocks.toml` and the drawn blocks' configurations), except the failed start-up at tt in the 0.75 V range, seen in a run of the start-up deck outside CI with the phases saved (`doc/design_notes.md`, 0.75 V start-up under boost).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|

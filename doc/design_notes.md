@@ -269,6 +269,8 @@ The clean-clone run on commit 539678d, after the model's DAC steps, the comparat
 
 The clean-clone run on commit 90df193, whose change after 539678d touched only documents, took 1 hour 28 minutes 0 seconds and 320 CPU minutes (19019 s user, 193 s system) with the machine to itself. Every converter and model figure that it read is the same as in the run on 539678d, but the slow 1 mA, 0.75 V closed_loop point ended at its 30-minute limit. Its start step took about 2 minutes and chose code 25 at 0.713 V, so the transient, which took 1515 s in the run before, had about 28 minutes and did not finish. function and efficiency_1ma therefore had no value at slow, and saicap ended SIGNOFF FAIL. Whether this point finishes rests on the machine's speed, so it is carried under ci_cpu_budget in `signoff/pending` and not under the rows' own keys, which signoff fails whenever nothing fails under them, as in the run before. No fix has been made. The fix lies in the run's cost, through a start from the model's settled point (model_start) or fewer MOSFET instances.
 
+The clean-clone run on commit 6ab0f07, also documents only since 539678d, ran with `../shared` beside the clone, so signoff compared the lock (LOCK PASS), and with HOME empty. It took 1 hour 25 minutes 7 seconds and 341 CPU minutes (20259 s user, 198 s system) with the machine to itself, read the same figures, and exited 0 with saicap SIGNOFF OPEN. The slow 1 mA point chose the same start, and its transient took 1582 s, about 2 minutes inside the limit.
+
 With `.options klu` the first 0.3 us of closed_loop at tt, 1 mA took 78.6 s of analysis against 147.2 s with the default solver (554 and 576 accepted time points). Each run of the whole converter also spends about 2 minutes before its first time point, mostly in subcircuit and parameter expansion of the kit's device models, which every start-step run pays again. A transient costs 4.5 to 10 CPU minutes a simulated microsecond at 1 and 2 mA, two to three times the first circuit's figures, for three measured reasons: the controller grew from 726 to 1212 MOSFETs, the VCO needs about ten Newton iterations a time point on its own (Schmitt triggers and nanoampere nodes, `benches/vco_curve.sp`), and the gear and preset logic runs every cycle. 
 
 ## Where a converter run spends its time
